@@ -1,0 +1,158 @@
+"""Measurements on ngspice results for the rivtoll benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file with `columns` vectors: returns (x, [y1, y2, ...])."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {2 * columns} columns, found {data.shape}")
+    x = data[:, 0]
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return x, [data[:, 2 * i + 1] for i in range(columns)]
+
+
+def tone(t, v, frequency, start, periods):
+    """Amplitude and phase (degrees) of one tone over whole periods from `start`.
+
+    The waveform is resampled on a uniform grid, because ngspice's time steps are not.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 4:
+        raise MeasureError("time and value vectors are short or of unequal length")
+    if frequency <= 0 or periods < 1:
+        raise MeasureError("frequency and periods must be positive")
+    stop = start + periods / frequency
+    if start < t[0] or stop > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    samples = max(64, int(periods * 64))
+    grid = start + np.arange(samples) * (stop - start) / samples
+    resampled = np.interp(grid, t, v)
+    phasor = 2.0 / samples * np.sum(resampled * np.exp(-2j * np.pi * frequency * (grid - start)))
+    return abs(phasor), math.degrees(np.angle(phasor))
+
+
+def db20(ratio):
+    if ratio <= 0:
+        raise MeasureError(f"cannot take dB of {ratio}")
+    return 20.0 * math.log10(ratio)
+
+
+def available_voltage(dbm, resistance=50.0):
+    """Peak available voltage of a source delivering `dbm` into a matched load."""
+    return math.sqrt(2.0 * resistance * 10.0 ** ((dbm - 30.0) / 10.0))
+
+
+def balance(positive, negative):
+    """Amplitude imbalance (dB) and phase error from 180 degrees of two complex outputs."""
+    positive = complex(positive)
+    negative = complex(negative)
+    if positive == 0 or negative == 0:
+        raise MeasureError("an output is zero")
+    imbalance = abs(db20(abs(positive) / abs(negative)))
+    phase = math.degrees(np.angle(positive / negative))
+    error = abs(abs(phase) - 180.0)
+    return imbalance, error
+
+
+def ring_ratio(t, v, start, window):
+    """Ringing left in `window` (start, stop) after a kick, over the first peak after `start`.
+
+    The settled level is taken as the mean of the last window, so a step's offset does not count.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 4:
+        raise MeasureError("time and value vectors are short or of unequal length")
+    late = (t >= window[0]) & (t <= window[1])
+    if not np.any(late) or t[-1] < window[1]:
+        raise MeasureError("the run does not reach the ringing window")
+    settled = np.mean(v[late])
+    after = t >= start
+    first_peak = np.max(np.abs(v[after & (t < window[0])] - settled))
+    if first_peak <= 0:
+        raise MeasureError("no response to the kick")
+    left = np.max(np.abs(v[late] - settled))
+    return left / first_peak
+
+
+def best_code(gains):
+    """Index of the largest gain; the lower code wins a tie."""
+    if len(gains) != 16:
+        raise MeasureError(f"expected 16 gains, got {len(gains)}")
+    if not all(math.isfinite(g) for g in gains):
+        raise MeasureError("a gain is not finite")
+    return max(range(16), key=lambda code: (gains[code], -code))
+
+
+def edge_margin(gains):
+    """Distance of the best code from the nearer end of the array."""
+    code = best_code(gains)
+    return min(code, 15 - code)
+
+
+def trim_loss(gains, code):
+    """Gain of `code` below the best code's, dB."""
+    if not 0 <= code <= 15:
+        raise MeasureError(f"code {code} out of range")
+    return gains[best_code(gains)] - gains[code]
+
+
+def wrong_decisions(decisions, expected):
+    """Count decisions that differ from the expected level (0 or 1)."""
+    if expected not in (0, 1):
+        raise MeasureError("expected level must be 0 or 1")
+    if len(decisions) == 0:
+        raise MeasureError("no decisions")
+    return sum(1 for d in decisions if d != expected)
+
+
+def sample_decisions(t, v, edges, threshold):
+    """Logic level of `v` at each time in `edges`."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(edges) == 0:
+        raise MeasureError("no sampling times")
+    if min(edges) < t[0] or max(edges) > t[-1]:
+        raise MeasureError("a sampling time lies outside the run")
+    return [int(np.interp(edge, t, v) > threshold) for edge in edges]
+
+
+def read_scan(t, v, edges, threshold):
+    """Bits of SCAN_OUT sampled just before each rising clock edge, MSB first, as an integer."""
+    bits = sample_decisions(t, v, edges, threshold)
+    word = 0
+    for bit in bits:
+        word = (word << 1) | bit
+    return word
+
+
+def parse_figures(text, names):
+    """Values of `name = number` lines; every name must be present."""
+    values = {}
+    for line in text.splitlines():
+        if "=" not in line:
+            continue
+        key, _, value = line.partition("=")
+        key = key.strip()
+        if key in names:
+            try:
+                values[key] = float(value.split()[0])
+            except (ValueError, IndexError) as error:
+                raise MeasureError(f"unreadable value in line {line!r}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"missing figures: {', '.join(missing)}")
+    return values

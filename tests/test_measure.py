@@ -1,0 +1,183 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def uneven_time(stop, steps, seed=1):
+    rng = np.random.default_rng(seed)
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(0.5, 1.5, steps))))
+    return t / t[-1] * stop
+
+
+# tone
+
+def test_tone_amplitude_and_phase_of_known_if():
+    t = uneven_time(400e-9, 20000)
+    v = 0.3 + 0.120 * np.cos(2 * np.pi * 10e6 * (t - 100e-9) + math.radians(30))
+    amplitude, phase = measure.tone(t, v, 10e6, 100e-9, 2)
+    assert amplitude == pytest.approx(0.120, rel=0.01)
+    assert phase == pytest.approx(30, abs=1.0)
+
+
+def test_tone_rejects_the_mixing_product():
+    t = uneven_time(300e-9, 60000)
+    v = 0.05 * np.cos(2 * np.pi * 10e6 * t) + 0.2 * np.cos(2 * np.pi * 5.79e9 * t)
+    amplitude, _ = measure.tone(t, v, 10e6, 100e-9, 2)
+    assert amplitude == pytest.approx(0.05, rel=0.05)
+
+
+def test_tone_sign_shows_in_phase():
+    t = uneven_time(300e-9, 20000)
+    _, plus = measure.tone(t, np.sin(2 * np.pi * 10e6 * t), 10e6, 0, 2)
+    _, minus = measure.tone(t, -np.sin(2 * np.pi * 10e6 * t), 10e6, 0, 2)
+    assert abs(abs(plus - minus) - 180) < 1
+
+
+def test_tone_window_outside_run_fails():
+    t = uneven_time(100e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.tone(t, np.zeros_like(t), 10e6, 50e-9, 2)
+
+
+def test_tone_unequal_vectors_fail():
+    with pytest.raises(MeasureError):
+        measure.tone([0, 1, 2, 3, 4], [0, 1, 2], 1.0, 0, 1)
+
+
+# available voltage
+
+def test_available_voltage_at_minus_40_dbm():
+    assert measure.available_voltage(-40) == pytest.approx(3.162e-3, rel=1e-3)
+    assert measure.available_voltage(-34) == pytest.approx(2 * 3.162e-3, rel=0.01)
+
+
+# balance
+
+def test_balance_ideal_outputs():
+    imbalance, error = measure.balance(1 + 0j, -1 + 0j)
+    assert imbalance == pytest.approx(0, abs=1e-9)
+    assert error == pytest.approx(0, abs=1e-9)
+
+
+def test_balance_known_imbalance_both_orders():
+    a = 1.0
+    b = -10 ** (-1 / 20) * complex(math.cos(math.radians(5)), math.sin(math.radians(5)))
+    assert measure.balance(a, b)[0] == pytest.approx(1.0, abs=1e-6)
+    assert measure.balance(b, a)[0] == pytest.approx(1.0, abs=1e-6)
+    assert measure.balance(a, b)[1] == pytest.approx(5.0, abs=1e-6)
+    assert measure.balance(b, a)[1] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_balance_in_phase_outputs_are_180_degrees_off():
+    assert measure.balance(1, 1)[1] == pytest.approx(180.0)
+
+
+def test_balance_zero_output_fails():
+    with pytest.raises(MeasureError):
+        measure.balance(0, 1)
+
+
+# ringing
+
+def test_ring_ratio_of_damped_sine():
+    t = np.linspace(0, 25e-9, 25001)
+    tau = 5e-9
+    v = np.where(t > 1e-9, np.exp(-(t - 1e-9) / tau) * np.sin(2 * np.pi * 5.8e9 * (t - 1e-9)), 0)
+    ratio = measure.ring_ratio(t, v, 1e-9, (16e-9, 21e-9))
+    assert ratio == pytest.approx(math.exp(-15e-9 / tau), rel=0.1)
+
+
+def test_ring_ratio_ignores_a_settled_offset():
+    t = np.linspace(0, 25e-9, 25001)
+    v = 0.5 + np.where(t > 1e-9, np.exp(-(t - 1e-9) / 1e-9) * np.sin(2 * np.pi * 5.8e9 * t), 0)
+    assert measure.ring_ratio(t, v, 1e-9, (16e-9, 21e-9)) < 1e-3
+
+
+def test_ring_ratio_short_run_fails():
+    t = np.linspace(0, 10e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(t, np.sin(t * 1e9), 1e-9, (15e-9, 20e-9))
+
+
+# trim figures
+
+def peaked(best):
+    return [-abs(code - best) * 0.5 for code in range(16)]
+
+
+def test_best_code_and_edge_margin():
+    assert measure.best_code(peaked(4)) == 4
+    assert measure.edge_margin(peaked(4)) == 4
+    assert measure.edge_margin(peaked(13)) == 2
+    assert measure.edge_margin(peaked(1)) == 1
+
+
+def test_trim_loss_sign_and_size():
+    gains = peaked(7)
+    assert measure.trim_loss(gains, 7) == 0
+    assert measure.trim_loss(gains, 9) == pytest.approx(1.0)
+    assert measure.trim_loss(gains, 5) == pytest.approx(1.0)
+
+
+def test_best_code_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        measure.best_code([0.0] * 15)
+    with pytest.raises(MeasureError):
+        measure.best_code([float("nan")] + [0.0] * 15)
+
+
+# decisions and scan
+
+def test_wrong_decisions_counts_both_levels():
+    assert measure.wrong_decisions([1, 1, 0, 1], 1) == 1
+    assert measure.wrong_decisions([1, 1, 0, 1], 0) == 3
+    with pytest.raises(MeasureError):
+        measure.wrong_decisions([], 1)
+
+
+def test_read_scan_msb_first():
+    edges = [10e-9 * (i + 1) for i in range(13)]
+    word = 0b1100000110101
+    t = np.linspace(0, 140e-9, 14001)
+    bits = [(word >> (12 - i)) & 1 for i in range(13)]
+    v = np.zeros_like(t)
+    for i, bit in enumerate(bits):
+        v[(t > edges[i] - 5e-9) & (t <= edges[i] + 5e-9)] = 1.2 * bit
+    assert measure.read_scan(t, v, edges, 0.6) == word
+
+
+def test_sample_outside_run_fails():
+    with pytest.raises(MeasureError):
+        measure.sample_decisions([0, 1e-9], [0, 1], [2e-9], 0.5)
+
+
+# files
+
+def test_read_wrdata_and_garbled_file(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1 3 1 4\n")
+    x, (a, b) = measure.read_wrdata(good, 2)
+    assert list(a) == [1, 3] and list(b) == [2, 4]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 0\nx y z\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(bad, 2)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "missing.txt", 1)
+
+
+def test_parse_figures_requires_every_name():
+    text = "gain_db = 12.5\nnoise = 3e-3 V\n"
+    assert measure.parse_figures(text, ["gain_db"]) == {"gain_db": 12.5}
+    with pytest.raises(MeasureError):
+        measure.parse_figures(text, ["gain_db", "missing"])
+    with pytest.raises(MeasureError):
+        measure.parse_figures("gain_db = abc\n", ["gain_db"])

@@ -1,0 +1,14 @@
+# Test cases
+
+`logic_cases.txt` holds the cases of the logic testbench, one a line, with these columns:
+
+| column | meaning |
+|---|---|
+| name | case name |
+| peak | tank peak, in codes (fractional) |
+| q | loaded Q of the tank |
+| tone_db | test tone above the comparator trip at the peak, dB |
+| wrong_ns | comparator decisions taken sooner than this after the detector reset are inverted |
+| latch_ns | comparator clock to latch output, ns (0 takes the default of 1 ns) |
+
+The tank gain per code follows a parallel resonance at 5.8 GHz with one unit of the cap bank at 4.5% of the resonating capacitance. `logic_misses.txt` lists the cases that are known to miss, with the reason; they are printed as misses and do not count as failures.
