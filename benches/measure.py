@@ -156,3 +156,43 @@ def parse_figures(text, names):
     if missing:
         raise MeasureError(f"missing figures: {', '.join(missing)}")
     return values
+
+
+def s11_db(v_input, emf):
+    """S11 in dB from the input voltage of a 50 ohm source with the given EMF."""
+    if emf == 0:
+        raise MeasureError("source EMF is zero")
+    return db20(abs(2.0 * complex(v_input) / emf - 1.0))
+
+
+def worst(values):
+    """Largest of a list of figures where a larger one is worse."""
+    values = list(values)
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError("no figures, or a figure that is not finite")
+    return max(values)
+
+
+def noise_figure_db(input_noise, temperature, reference, resistance):
+    """Noise figure from ngspice's input-referred noise density (V^2/Hz at the source EMF).
+
+    The source resistor at `temperature` is part of that noise; the figure is referred to a
+    source at `reference`.
+    """
+    if input_noise <= 0 or temperature <= 0 or reference <= 0:
+        raise MeasureError("noise density and temperatures must be positive")
+    source = 4.0 * 1.380649e-23 * temperature * resistance
+    added = input_noise - source
+    return 10.0 * math.log10(1.0 + added / (4.0 * 1.380649e-23 * reference * resistance))
+
+
+def mean_over(t, v, start, stop):
+    """Time average of `v` from `start` to `stop` on ngspice's uneven steps."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 2:
+        raise MeasureError("time and value vectors are short or of unequal length")
+    if start < t[0] or stop > t[-1] * (1 + 1e-9) or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.mean(np.interp(grid, t, v)))

@@ -50,8 +50,8 @@ module rivtoll_model #(
 
   // gain drop at a large tone against a small one, dB
   function automatic real compression_db(input real large_dbm, input real small_dbm, input int c);
-    return 20.0 * $log10(linear_if_mv(small_dbm, c) / if_mv(small_dbm, c))
-         - 20.0 * $log10(linear_if_mv(large_dbm, c) / if_mv(large_dbm, c));
+    return 20.0 * $log10(if_mv(small_dbm, c) / available_mv(small_dbm))
+         - 20.0 * $log10(if_mv(large_dbm, c) / available_mv(large_dbm));
   endfunction
 
   task automatic load(input string path);

@@ -181,3 +181,43 @@ def test_parse_figures_requires_every_name():
         measure.parse_figures(text, ["gain_db", "missing"])
     with pytest.raises(MeasureError):
         measure.parse_figures("gain_db = abc\n", ["gain_db"])
+
+
+# s11, worst, noise figure, mean
+
+def test_s11_of_matched_open_and_short():
+    with pytest.raises(MeasureError):
+        measure.s11_db(0.5 + 0j, 1.0)
+    assert measure.s11_db(1.0, 1.0) == pytest.approx(0.0)
+    assert measure.s11_db(0.0, 1.0) == pytest.approx(0.0)
+    # 100 ohm load: gamma = 1/3
+    assert measure.s11_db(2 / 3, 1.0) == pytest.approx(20 * math.log10(1 / 3))
+    # 25 ohm load: gamma = -1/3
+    assert measure.s11_db(1 / 3, 1.0) == pytest.approx(20 * math.log10(1 / 3))
+
+
+def test_worst_both_orders_and_garbled():
+    assert measure.worst([0.02, 0.3]) == 0.3
+    assert measure.worst([0.3, 0.02]) == 0.3
+    with pytest.raises(MeasureError):
+        measure.worst([])
+    with pytest.raises(MeasureError):
+        measure.worst([float("nan"), 0.1])
+
+
+def test_noise_figure_of_noiseless_and_3db_amplifier():
+    source = 4 * 1.380649e-23 * 290 * 50
+    assert measure.noise_figure_db(source, 290, 290, 50) == pytest.approx(0.0, abs=1e-9)
+    assert measure.noise_figure_db(2 * source, 290, 290, 50) == pytest.approx(3.0103, abs=1e-3)
+    with pytest.raises(MeasureError):
+        measure.noise_figure_db(0.0, 290, 290, 50)
+
+
+def test_mean_over_uneven_steps():
+    t = uneven_time(500e-9, 5000)
+    v = 10e-3 + 2e-3 * np.sin(2 * np.pi * 10e6 * t)
+    assert measure.mean_over(t, v, 100e-9, 500e-9) == pytest.approx(10e-3, rel=1e-3)
+    step = np.where(t > 250e-9, 2.0, 1.0)
+    assert measure.mean_over(t, step, 0, 500e-9) == pytest.approx(1.5, rel=0.01)
+    with pytest.raises(MeasureError):
+        measure.mean_over(t, v, 100e-9, 700e-9)

@@ -1,0 +1,63 @@
+"""chain bench: trim search through the model and the logic, then the whole chain on
+transistors at the code it picks."""
+
+import sys
+
+import chainlib
+import measure
+from chainlib import MeasureError
+
+
+def main():
+    corner = chainlib.Corner()
+
+    # model parameters from block runs at this corner
+    tank_db = chainlib.ac_gains(corner)
+    best = measure.best_code(tank_db)
+    small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
+    large = measure.available_voltage(-31.5) * 10 ** (tank_db[best] / 20)
+    mixer_db = chainlib.mixer_gain(corner, small)
+    mixer_drop = mixer_db - chainlib.mixer_gain(corner, large)
+    rf_drop = chainlib.rf_compression(corner, best)
+    trip_mv, _ = chainlib.detector_trip(corner, mixer_db)
+    gains = [g + mixer_db for g in tank_db]
+    linear_mv = measure.available_voltage(-31.5) * 10 ** (gains[best] / 20) * 1e3
+    limit_mv = chainlib.limit_for(rf_drop + mixer_drop, linear_mv)
+    params = corner.folder / "model.par"
+    chainlib.write_model_params(params, gains, trip_mv, 20.0, limit_mv)
+    search = chainlib.tone_search(corner, params)
+    code = search["code"]
+
+    # trip level at the picked code, as a tone at RFIN
+    trip_dbm = 10 * measure.math.log10((trip_mv * 1e-3 / 10 ** (gains[code] / 20)) ** 2 / 100.0) + 30.0
+
+    above = trip_dbm + 3.0
+    t, vif, cmp, avail = chainlib.chain_transient(corner, code, above, "chain_above", 300, 60)
+    if_peak, _ = measure.tone(t, vif, chainlib.F_IF, 100e-9, 2)
+    conv_gain = measure.db20(if_peak / avail)
+    errors = measure.wrong_decisions(chainlib.decisions_after(t, cmp, corner.vdd, 60), 1)
+
+    t, _, cmp, _ = chainlib.chain_transient(corner, code, trip_dbm - 6.0, "chain_below", 270, 60)
+    errors += measure.wrong_decisions(chainlib.decisions_after(t, cmp, corner.vdd, 60), 0)
+
+    model_db = chainlib.tone_search(corner, params, probe=(above, code))
+
+    print(f"code = {code}")
+    print(f"best_code = {best}")
+    print(f"tone_dbm = {search['tone_dbm']:.2f}")
+    print(f"trip_mv = {trip_mv:.2f}")
+    print(f"mixer_gain_db = {mixer_db:.3f}")
+    print(f"rf_drop_db = {rf_drop:.3f}")
+    print(f"mixer_drop_db = {mixer_drop:.3f}")
+    print(f"conv_gain_db = {conv_gain:.3f}")
+    print(f"detect_errors = {errors}")
+    print(f"compression_db = {search['compression_db']:.3f}")
+    print(f"model_error_db = {abs(model_db - conv_gain):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"chain: {error}", file=sys.stderr)
+        sys.exit(1)

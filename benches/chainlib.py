@@ -1,0 +1,271 @@
+"""Simulation steps shared by the chain, trim and loop benches."""
+
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import measure
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+F_RF = 5.8e9
+F_LO = 5.79e9
+F_IF = 10e6
+CLOCK_NS = 12.5
+
+
+class Corner:
+    """What signoff hands a command bench: corner, models, cells and run folder."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+        except KeyError as error:
+            raise MeasureError(f"{error.args[0]} is not set") from error
+        self.shift = float(environ.get("SIGNOFF_TANK_SHIFT", "0"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path} missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def project_file(relative):
+    """A project SPICE file with $ROOT resolved, as signoff does for decks."""
+    return (ROOT / relative).read_text().replace("$ROOT", str(ROOT))
+
+
+def models_and_cells(corner):
+    return f".include {corner.header}\n.include {corner.netlist}\n"
+
+
+def chain_deck(corner, title, params, body, control):
+    """The whole chain in the bench fixture, with the deck's own drivers and control block."""
+    param_line = " ".join(f"{k}={v}" for k, v in params.items())
+    return (
+        f"* {title}\n{models_and_cells(corner)}.param vdd={corner.vdd}\n.param {param_line}\n"
+        f"{project_file('benches/fixture.spice')}\n{body}\n"
+        f".control\nset num_threads=1\n{control}\n.endc\n.end\n"
+    )
+
+
+def run_ngspice(corner, name, deck):
+    """Run one deck in the run folder; any ngspice error fails the bench."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True
+    )
+    log = result.stdout + result.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))
+           or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise MeasureError(f"ngspice {name} failed: {bad[:3] or result.returncode}")
+    return log
+
+
+def resonating_capacitance():
+    """Capacitance across the tank that resonates its two coils at 5.8 GHz."""
+    text = project_file("spice/rivtoll_fe.spice")
+    for line in text.splitlines():
+        if line.lower().startswith(".param lt_tank"):
+            value = line.split("=", 1)[1].strip().lower().rstrip("h")
+            inductance = float(value[:-1]) * 1e-9 if value.endswith("n") else float(value)
+            return 1.0 / ((2 * math.pi * F_RF) ** 2 * 2 * inductance)
+    raise MeasureError("spice/rivtoll_fe.spice has no .param lt_tank")
+
+
+def shift_element(corner):
+    if corner.shift == 0:
+        return ""
+    return f"cshift xfe.tp xfe.tn {corner.shift * resonating_capacitance():.6e}\n"
+
+
+def clock_driver(running):
+    if running:
+        return "vclk clks 0 pulse(0 {vdd} 0 50p 50p 6.2n 12.5n)\nrclk clks clk 100\n"
+    return "vclk clk 0 0\n"
+
+
+def ac_gains(corner):
+    """AC gain from the available source voltage to the tank, per code, in dB."""
+    control = ["option reltol=1e-4"]
+    for code in range(16):
+        control += [
+            f"alterparam code={code}", "reset", "ac lin 1 5.8g 5.8g",
+            "let gain = mag(v(xfe.tp) - v(xfe.tn)) / 0.5",
+            f'echo "gain_{code} = $&gain"',
+        ]
+    deck = chain_deck(
+        corner, "tank gain per code", {"rf_ac": 1, "rf_avail": 0, "lo_on": 0, "code": 0},
+        project_file("benches/code_drive.spice") + "\nvdrst drst 0 0\nvclk clk 0 0\n" + shift_element(corner),
+        "\n".join(control),
+    )
+    log = run_ngspice(corner, "ac_gains", deck)
+    values = measure.parse_figures(log, [f"gain_{code}" for code in range(16)])
+    return [measure.db20(values[f"gain_{code}"]) for code in range(16)]
+
+
+def write_model_params(path, gains_db, trip_mv, tau_ns, limit_mv, latch_ns=1.0):
+    if len(gains_db) != 16:
+        raise MeasureError("model needs 16 gains")
+    lines = [f"{trip_mv:.6g} {tau_ns:.6g} {limit_mv:.6g} {latch_ns:.6g}"]
+    lines.append(" ".join(f"{g:.6g}" for g in gains_db))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def tone_search(corner, params_path, probe=None):
+    """Datasheet tone search and trim through the model and rivtoll_trim in Icarus, or with
+    `probe` = (dBm, code) the model's conversion gain there."""
+    binary = corner.folder / "search.vvp"
+    sources = [ROOT / "benches/logic/tb_search.sv", ROOT / "rtl/rivtoll_trim.sv", ROOT / "model/rivtoll_model.sv"]
+    compile_run = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
+        capture_output=True, text=True,
+    )
+    if compile_run.returncode != 0:
+        raise MeasureError(f"iverilog: {compile_run.stderr.strip()}")
+    arguments = ["vvp", "-n", str(binary), f"+params={params_path}"]
+    if probe:
+        arguments += [f"+probe_dbm={probe[0]:.4f}", f"+probe_code={probe[1]}"]
+    run = subprocess.run(arguments, capture_output=True, text=True, cwd=corner.folder)
+    (corner.folder / "search.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout.upper():
+        raise MeasureError(f"tone search failed: {run.stdout.strip()[-300:]}")
+    if probe:
+        return measure.parse_figures(run.stdout, ["model_gain_db"])["model_gain_db"]
+    integers = ["valid", "code", "first", "last", "best"]
+    reals = ["tone_dbm", "tone_margin_db", "compression_db"]
+    values = measure.parse_figures(run.stdout, integers + reals)
+    return {key: (int(v) if key in integers else v) for key, v in values.items()}
+
+
+def if_block_deck(corner, title, amplitude, stop_ns, release_ns):
+    """Mixer, detector, comparator and bias, the mixer driven at the tank nodes from 50 ohm
+    per side with a differential peak of `amplitude` volts."""
+    body = f"""
+vdd vdd 0 {{vdd}}
+xmix rfp rfn lop lon ifp ifn ib_gm ib_bl vdd 0 mixer
+xdet ifp ifn drst ith ib_det det ref vdd 0 env_detector
+xcmp det ref clk cmp vdd 0 comparator
+xbias ibias ib_lna ib_cg ib_m2 ib_cas ib_gm ib_bl ib_det vdd 0 bias
+iibias vdd ibias 50u
+iith vdd ith 10u
+cifp ifp 0 1p
+cifn ifn 0 1p
+ccmp cmp 0 5f
+vrfp rfps vdd dc 0 sin(0 {amplitude / 2:.6e} 5.8g 0 0 0)
+rrfp rfps rfp 50
+vrfn rfns vdd dc 0 sin(0 {-amplitude / 2:.6e} 5.8g 0 0 0)
+rrfn rfns rfn 50
+vlop lops 0 dc 0 sin(0 0.6 5.79g 0 0 0)
+rlop lops lop 50
+vlon lons 0 dc 0 sin(0 -0.6 5.79g 0 0 0)
+rlon lons lon 50
+vdrst drsts 0 pulse({{vdd}} 0 {release_ns}n 50p 50p 1 2)
+rdrst drsts drst 1k
+{clock_driver(True)}"""
+    control = f"""option method=gear reltol=1e-4
+save v(ifp) v(ifn) v(det) v(ref) v(cmp)
+tran 5p {stop_ns}n 0 8p
+let vif = v(ifp) - v(ifn)
+let margin = v(det) - v(ref)
+wrdata {title}.dat vif margin v(cmp)"""
+    return f"* {title}\n{models_and_cells(corner)}.param vdd={corner.vdd}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
+
+
+def if_block_run(corner, title, amplitude, stop_ns=300, release_ns=40):
+    run_ngspice(corner, title, if_block_deck(corner, title, amplitude, stop_ns, release_ns))
+    t, (vif, margin, cmp) = measure.read_wrdata(corner.folder / f"{title}.dat", 3)
+    return t, vif, margin, cmp
+
+
+def mixer_gain(corner, amplitude):
+    """Conversion gain, tank differential peak to IF differential peak, in dB."""
+    t, vif, _, _ = if_block_run(corner, f"mixer_{amplitude * 1e3:.3g}mv", amplitude)
+    if_peak, _ = measure.tone(t, vif, F_IF, 100e-9, 2)
+    return measure.db20(if_peak / amplitude)
+
+
+def detector_trip(corner, mixer_db, guess_mv=120.0):
+    """IF differential peak at which the detector output crosses the comparator reference
+    100 ns after its reset, from two runs that bracket it, interpolated in dB."""
+    release_ns = 40
+    points = []
+    for factor in (0.7, 1.4):
+        amplitude = guess_mv * factor * 1e-3 / 10 ** (mixer_db / 20)
+        t, vif, margin, _ = if_block_run(corner, f"trip_{factor}", amplitude, 170, release_ns)
+        if_peak, _ = measure.tone(t, vif, F_IF, 60e-9, 1)
+        at = release_ns * 1e-9 + 100e-9
+        points.append((measure.db20(if_peak * 1e3), float(measure.np.interp(at, t, margin))))
+    (x0, y0), (x1, y1) = points
+    if y1 <= y0:
+        raise MeasureError(f"detector margin does not grow with the IF: {points}")
+    trip_db = x0 - y0 * (x1 - x0) / (y1 - y0)
+    return 10 ** (trip_db / 20), points
+
+
+def rf_compression(corner, code, large_dbm=-31.5, small_dbm=-60.0):
+    """Gain drop to the tank at a large tone against a small one, whole chain, LO off."""
+    gains = []
+    for dbm in (small_dbm, large_dbm):
+        avail = measure.available_voltage(dbm)
+        deck = chain_deck(
+            corner, f"rf part at {dbm} dBm",
+            {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 0, "code": code},
+            project_file("benches/code_drive.spice") + "\nvdrst drst 0 0\n" + clock_driver(False),
+            "option method=gear reltol=1e-4\nsave v(xfe.tp) v(xfe.tn)\ntran 1p 8n 0 2p\n"
+            "let tank = v(xfe.tp) - v(xfe.tn)\nwrdata rf.dat tank",
+        )
+        run_ngspice(corner, f"rf_{abs(dbm):g}", deck)
+        t, (tank,) = measure.read_wrdata(corner.folder / "rf.dat", 1)
+        peak, _ = measure.tone(t, tank, F_RF, 5e-9, 17)
+        gains.append(measure.db20(peak / avail))
+    return gains[0] - gains[1]
+
+
+def limit_for(compression_db, linear_mv):
+    """Soft limit of the model that gives `compression_db` at an IF of `linear_mv` (linear)."""
+    if compression_db <= 1e-4:
+        return 1e6
+    ratio = 10 ** (-compression_db / 20)
+    return linear_mv / math.sqrt(1 / ratio ** 2 - 1)
+
+
+def chain_transient(corner, code, tone_dbm, name, stop_ns=300, release_ns=60):
+    """Whole chain on transistors at one code and tone, detector released at `release_ns`."""
+    avail = measure.available_voltage(tone_dbm)
+    deck = chain_deck(
+        corner, f"chain at code {code}, {tone_dbm:.2f} dBm",
+        {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 1, "code": code},
+        project_file("benches/code_drive.spice")
+        + f"\nvdrst drsts 0 pulse({{vdd}} 0 {release_ns}n 50p 50p 1 2)\nrdrst drsts drst 1k\n"
+        + clock_driver(True),
+        f"option method=gear reltol=1e-4\nsave v(ifp) v(ifn) v(cmp) v(clk)\ntran 5p {stop_ns}n 0 8p\n"
+        f"let vif = v(ifp) - v(ifn)\nwrdata {name}.dat vif v(cmp)",
+    )
+    run_ngspice(corner, name, deck)
+    t, (vif, cmp) = measure.read_wrdata(corner.folder / f"{name}.dat", 2)
+    return t, vif, cmp, avail
+
+
+def decisions_after(t, cmp, vdd, release_ns, count=8):
+    """Comparator outputs just before the rising clock edges, from 100 ns after the release;
+    the latch holds each decision through the next clock low phase."""
+    first_edge = math.ceil((release_ns + 100) / CLOCK_NS)
+    edges = [(first_edge + i) * CLOCK_NS * 1e-9 + 10e-9 for i in range(count)]
+    return measure.sample_decisions(t, cmp, edges, vdd / 2)

@@ -1,0 +1,42 @@
+"""trim bench: tank gain per code on transistors with the tank shifted, then the datasheet's
+tone search and trim through the model and rivtoll_trim."""
+
+import sys
+
+import chainlib
+import measure
+from chainlib import MeasureError
+
+
+def main():
+    corner = chainlib.Corner()
+
+    tank_db = chainlib.ac_gains(corner)
+    best = measure.best_code(tank_db)
+    small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
+    mixer_db = chainlib.mixer_gain(corner, small)
+    trip_mv, _ = chainlib.detector_trip(corner, mixer_db)
+    gains = [g + mixer_db for g in tank_db]
+
+    # AC only, so the model has no limit here
+    params = corner.folder / "model.par"
+    chainlib.write_model_params(params, gains, trip_mv, 20.0, 1e6)
+    search = chainlib.tone_search(corner, params)
+
+    print("gains_db: " + " ".join(f"{g:.2f}" for g in gains))
+    print(f"best_code = {best}")
+    print(f"code = {search['code']}")
+    print(f"window: {search['first']} to {search['last']}")
+    print(f"tone_dbm = {search['tone_dbm']:.2f}")
+    print(f"trip_mv = {trip_mv:.2f}")
+    print(f"edge_margin_codes = {measure.edge_margin(tank_db)}")
+    print(f"trim_loss_db = {measure.trim_loss(gains, search['code']):.3f}")
+    print(f"tone_margin_db = {search['tone_margin_db']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
