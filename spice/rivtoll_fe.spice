@@ -1,16 +1,17 @@
 * rivtoll_fe: receive chain with its coils
+.param lt_tank=1.46n
 .subckt rivtoll_fe RFIN LOP LON IFP IFN IBIAS ITH CLK B0 B1 B2 B3 DRST CMP VDD VSS
 
 * input match, coils outside the drawn core
-xlg RFIN rfg coil l=LG_VALUE
-xls s VSS coil l=LS_VALUE
+xlg RFIN rfg coil l=3.9n
+xls s VSS coil l=0.4n
 
 xcore rfg s outp outn ib_lna ib_cg ib_m2 VDD VSS rf_core
 
 * cascode stage and trimmed tank
 xamp outp outn tp tn ib_cas VDD VSS cascode_amp
-xltp tp VDD coil l=LT_VALUE
-xltn tn VDD coil l=LT_VALUE
+xltp tp VDD coil l={lt_tank}
+xltn tn VDD coil l={lt_tank}
 xbank tp tn B0 B1 B2 B3 VDD VSS cap_bank
 
 * tank routing to the bank and the mixer
