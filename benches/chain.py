@@ -19,7 +19,7 @@ def main():
     mixer_db = chainlib.mixer_gain(corner, small)
     mixer_drop = mixer_db - chainlib.mixer_gain(corner, large)
     rf_drop = chainlib.rf_compression(corner, best)
-    trip_mv, _ = chainlib.detector_trip(corner, mixer_db)
+    trip_mv, _ = chainlib.detector_trip(corner)
     gains = [g + mixer_db for g in tank_db]
     linear_mv = measure.available_voltage(-31.5) * 10 ** (gains[best] / 20) * 1e3
     limit_mv = chainlib.limit_for(rf_drop + mixer_drop, linear_mv)

@@ -154,69 +154,103 @@ def tone_search(corner, params_path, probe=None):
     return {key: (int(v) if key in integers else v) for key, v in values.items()}
 
 
-def if_block_deck(corner, title, amplitude, stop_ns, release_ns):
-    """Mixer, detector, comparator and bias, the mixer driven at the tank nodes from 50 ohm
-    per side with a differential peak of `amplitude` volts."""
+def if_block_deck(corner, title, stop_ns, release_ns, rf_amplitude=0.0, if_amplitude=None):
+    """Mixer, detector, comparator and bias. The mixer is driven at the tank nodes from 50 ohm
+    per side with a differential peak of `rf_amplitude` volts and the LO running, or, with
+    `if_amplitude`, the LO is stopped and a 10 MHz tone of that differential EMF comes into the
+    IF nodes through 20 kohm a side, which keeps GHz steps out of the detector's runs."""
+    lo = 0.0 if if_amplitude is not None else 0.6
     body = f"""
 vdd vdd 0 {{vdd}}
 xmix rfp rfn lop lon ifp ifn ib_gm ib_bl vdd 0 mixer
 xdet ifp ifn drst ith ib_det det ref vdd 0 env_detector
 xcmp det ref clk cmp vdd 0 comparator
-xbias ibias ib_lna ib_cg ib_m2 ib_cas ib_gm ib_bl ib_det vdd 0 bias
+xbias ibias ib_lna ib_cg ib_lna ib_cas ib_gm ib_bl ib_det vdd 0 bias
+rlna ib_lna 0 10k
 iibias vdd ibias 50u
 iith vdd ith 10u
 cifp ifp 0 1p
 cifn ifn 0 1p
 ccmp cmp 0 5f
-vrfp rfps vdd dc 0 sin(0 {amplitude / 2:.6e} 5.8g 0 0 0)
+vrfp rfps vdd dc 0 sin(0 {rf_amplitude / 2:.6e} 5.8g 0 0 0)
 rrfp rfps rfp 50
-vrfn rfns vdd dc 0 sin(0 {-amplitude / 2:.6e} 5.8g 0 0 0)
+vrfn rfns vdd dc 0 sin(0 {-rf_amplitude / 2:.6e} 5.8g 0 0 0)
 rrfn rfns rfn 50
-vlop lops 0 dc 0 sin(0 0.6 5.79g 0 0 0)
+vlop lops 0 dc 0 sin(0 {lo} 5.79g 0 0 0)
 rlop lops lop 50
-vlon lons 0 dc 0 sin(0 -0.6 5.79g 0 0 0)
+vlon lons 0 dc 0 sin(0 {-lo} 5.79g 0 0 0)
 rlon lons lon 50
 vdrst drsts 0 pulse({{vdd}} 0 {release_ns}n 50p 50p 1 2)
 rdrst drsts drst 1k
 {clock_driver(True)}"""
+    if if_amplitude is not None:
+        body += f"""
+vifp ifps 0 dc 0 sin(0 {if_amplitude / 2:.6e} 10meg 0 0 0)
+rifp ifps ifpc 20k
+cifpc ifpc ifp 20p
+vifn ifns 0 dc 0 sin(0 {-if_amplitude / 2:.6e} 10meg 0 0 0)
+rifn ifns ifnc 20k
+cifnc ifnc ifn 20p
+"""
+        step = "tran 20p {0}n 0 100p".format(stop_ns)
+    else:
+        step = "tran 5p {0}n 0 8p".format(stop_ns)
     control = f"""option method=gear reltol=1e-4
 save v(ifp) v(ifn) v(det) v(ref) v(cmp)
-tran 5p {stop_ns}n 0 8p
+{step}
 let vif = v(ifp) - v(ifn)
 let margin = v(det) - v(ref)
 wrdata {title}.dat vif margin v(cmp)"""
     return f"* {title}\n{models_and_cells(corner)}.param vdd={corner.vdd}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
 
 
-def if_block_run(corner, title, amplitude, stop_ns=300, release_ns=40):
-    run_ngspice(corner, title, if_block_deck(corner, title, amplitude, stop_ns, release_ns))
+def if_block_run(corner, title, stop_ns, release_ns=40, **drive):
+    run_ngspice(corner, title, if_block_deck(corner, title, stop_ns, release_ns, **drive))
     t, (vif, margin, cmp) = measure.read_wrdata(corner.folder / f"{title}.dat", 3)
     return t, vif, margin, cmp
 
 
 def mixer_gain(corner, amplitude):
-    """Conversion gain, tank differential peak to IF differential peak, in dB."""
-    t, vif, _, _ = if_block_run(corner, f"mixer_{amplitude * 1e3:.3g}mv", amplitude)
-    if_peak, _ = measure.tone(t, vif, F_IF, 100e-9, 2)
+    """Conversion gain, tank differential peak to IF differential peak, in dB, over one IF
+    period after 50 ns of settling."""
+    t, vif, _, _ = if_block_run(corner, f"mixer_{amplitude * 1e3:.3g}mv", 150, rf_amplitude=amplitude)
+    if_peak, _ = measure.tone(t, vif, F_IF, 50e-9, 1)
     return measure.db20(if_peak / amplitude)
 
 
-def detector_trip(corner, mixer_db, guess_mv=120.0):
+def detector_trip(corner, guess_mv=120.0, tries=6):
     """IF differential peak at which the detector output crosses the comparator reference
-    100 ns after its reset, from two runs that bracket it, interpolated in dB."""
+    100 ns after its reset, interpolated in dB between two runs that bracket it."""
     release_ns = 40
-    points = []
-    for factor in (0.7, 1.4):
-        amplitude = guess_mv * factor * 1e-3 / 10 ** (mixer_db / 20)
-        t, vif, margin, _ = if_block_run(corner, f"trip_{factor}", amplitude, 170, release_ns)
+
+    def margin_at(factor):
+        # the 20 kohm feed against the mixer load divides the EMF by about 15
+        emf = guess_mv * factor * 1e-3 * 15
+        t, vif, margin, _ = if_block_run(corner, f"trip_{factor:g}", 170, release_ns, if_amplitude=emf)
         if_peak, _ = measure.tone(t, vif, F_IF, 60e-9, 1)
         at = release_ns * 1e-9 + 100e-9
-        points.append((measure.db20(if_peak * 1e3), float(measure.np.interp(at, t, margin))))
-    (x0, y0), (x1, y1) = points
-    if y1 <= y0:
-        raise MeasureError(f"detector margin does not grow with the IF: {points}")
+        return measure.db20(if_peak * 1e3), float(measure.np.interp(at, t, margin))
+
+    low, high = margin_at(0.7), margin_at(1.4)
+    factors = [0.7, 1.4]
+    for _ in range(tries):
+        if high[1] <= low[1]:
+            raise MeasureError(f"detector margin does not grow with the IF: {low}, {high}")
+        if low[1] <= 0 <= high[1]:
+            break
+        if low[1] > 0:
+            factors[0] /= 2
+            high, low = low, margin_at(factors[0])
+            factors[1] = factors[0] * 2
+        else:
+            factors[1] *= 2
+            low, high = high, margin_at(factors[1])
+            factors[0] = factors[1] / 2
+    else:
+        raise MeasureError(f"no bracket of the trip after {tries} more runs: {low}, {high}")
+    (x0, y0), (x1, y1) = low, high
     trip_db = x0 - y0 * (x1 - x0) / (y1 - y0)
-    return 10 ** (trip_db / 20), points
+    return 10 ** (trip_db / 20), (low, high)
 
 
 def rf_compression(corner, code, large_dbm=-31.5, small_dbm=-60.0):

@@ -174,7 +174,7 @@ def worst(values):
 
 
 def noise_figure_db(input_noise, temperature, reference, resistance):
-    """Noise figure from ngspice's input-referred noise density (V^2/Hz at the source EMF).
+    """Noise figure from ngspice's input-referred noise density (V/sqrt(Hz) at the source EMF).
 
     The source resistor at `temperature` is part of that noise; the figure is referred to a
     source at `reference`.
@@ -182,7 +182,7 @@ def noise_figure_db(input_noise, temperature, reference, resistance):
     if input_noise <= 0 or temperature <= 0 or reference <= 0:
         raise MeasureError("noise density and temperatures must be positive")
     source = 4.0 * 1.380649e-23 * temperature * resistance
-    added = input_noise - source
+    added = input_noise**2 - source
     return 10.0 * math.log10(1.0 + added / (4.0 * 1.380649e-23 * reference * resistance))
 
 
@@ -196,3 +196,75 @@ def mean_over(t, v, start, stop):
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
     grid = np.linspace(start, stop, 20001)
     return float(np.mean(np.interp(grid, t, v)))
+
+
+def read_named_wrdata(path, names):
+    """Read the named vectors of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns (x, [y for each of `names`]); every name must be in the header.
+    """
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            data = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if len(header) < 2:
+        raise MeasureError(f"{path}: no header of vector names")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {len(header)} names over data of shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: missing vectors: {', '.join(missing)}")
+    # `wrdata all` repeats the time scale, so only the names asked for must be unique
+    repeated = [name for name in names if header.count(name) > 1]
+    if repeated:
+        raise MeasureError(f"{path}: vectors named twice: {', '.join(repeated)}")
+    return data[:, 0], [data[:, header.index(name)] for name in names]
+
+
+def terminal_vds(vds, sdint):
+    """Drain-source voltage at the terminals from PSP's vds and sdint.
+
+    PSP reports vds after swapping source and drain, so a reversed device shows a positive vds
+    and sdint = -1. For a PMOS both are in the NMOS sense, so the result is VSD.
+    """
+    vds = np.asarray(vds, dtype=float)
+    sdint = np.asarray(sdint, dtype=float)
+    if vds.shape != sdint.shape:
+        raise MeasureError("vds and sdint are of unequal length")
+    if not np.all(np.abs(np.abs(sdint) - 1.0) < 1e-6):
+        raise MeasureError("sdint holds values other than +1 and -1")
+    return sdint * vds
+
+
+def headroom(t, vds, vdsat, start, stop):
+    """Smallest VDS - VDSAT from `start` to `stop`, and its time."""
+    t = np.asarray(t, dtype=float)
+    vds = np.asarray(vds, dtype=float)
+    vdsat = np.asarray(vdsat, dtype=float)
+    if not t.size == vds.size == vdsat.size or t.size < 2:
+        raise MeasureError("time and value vectors are short or of unequal length")
+    if stop <= start:
+        raise MeasureError("the window is empty")
+    # the run may start one step after a tran tstart
+    slack = 1e-4 * (stop - start)
+    if t[0] > start + slack or t[-1] < stop - slack:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (t >= start - slack) & (t <= stop + slack)
+    margin = vds[inside] - vdsat[inside]
+    index = int(np.argmin(margin))
+    return float(margin[index]), float(t[inside][index])
+
+
+def worst_device(minima):
+    """Device with the smallest headroom from {name: (headroom, time)}; the first listed wins a tie."""
+    if not minima:
+        raise MeasureError("no devices")
+    for name, (value, _) in minima.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"headroom of {name} is not finite")
+    name = min(minima, key=lambda device: minima[device][0])
+    return name, minima[name]

@@ -10,12 +10,12 @@ set num_threads=1
 * LNA (input stage and balun) at its differential output
 noise v(xfe.outp, xfe.outn) vrf lin 1 5.8g 5.8g
 setplot noise1
-let lna_in = inoise_spectrum[0]
+let lna_in = inoise_spectrum
 echo "lna_inoise = $&lna_in"
 * RF part to the tank
 noise v(xfe.tp, xfe.tn) vrf lin 1 5.8g 5.8g
-setplot noise3
-let tank_in = inoise_spectrum[0]
+setplot noise2
+let tank_in = inoise_spectrum
 echo "tank_inoise = $&tank_in"
 .endc
 .end

@@ -10,6 +10,29 @@ import measure
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
+# signal-path devices of the headroom bench, as the deck saves them
+HEADROOM_DEVICES = [
+    ("xfe.xcore.xlna.xm1", "nmos"),
+    ("xfe.xcore.xbalun.xm2", "nmos"),
+    ("xfe.xcore.xbalun.xm3", "nmos"),
+    ("xfe.xcore.xbalun.xm4", "nmos"),
+    ("xfe.xamp.xm5", "nmos"),
+    ("xfe.xamp.xm6", "nmos"),
+    ("xfe.xamp.xm7", "nmos"),
+    ("xfe.xamp.xm8", "nmos"),
+    ("xfe.xamp.xm9", "nmos"),
+    ("xfe.xamp.xm10", "nmos"),
+    ("xfe.xmix.xm1", "nmos"),
+    ("xfe.xmix.xm2", "nmos"),
+    ("xfe.xmix.xm3", "nmos"),
+    ("xfe.xmix.xm4", "nmos"),
+    ("xfe.xmix.xm5", "nmos"),
+    ("xfe.xmix.xm6", "nmos"),
+    ("xfe.xmix.xm7", "pmos"),
+    ("xfe.xmix.xm8", "pmos"),
+]
+HEADROOM_WINDOW = (30e-9, 130e-9)
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -69,8 +92,33 @@ def power():
     print(f"power_mw = {vdd * mean * 1e3:.4f}")
 
 
+def headroom():
+    names = []
+    for device, kind in HEADROOM_DEVICES:
+        names += [f"@n.{device}.nsg13_lv_{kind}[{variable}]" for variable in ("vds", "vdss", "sdint")]
+    t, vectors = measure.read_named_wrdata(run_folder() / "headroom.dat", names)
+
+    minima = {}
+    for index, (device, _) in enumerate(HEADROOM_DEVICES):
+        vds, vdsat, sdint = vectors[3 * index:3 * index + 3]
+        minima[device] = measure.headroom(t, measure.terminal_vds(vds, sdint), vdsat, *HEADROOM_WINDOW)
+
+    for device, (value, time) in minima.items():
+        print(f"{device:22s} {value * 1e3:8.1f} mV at {time * 1e9:7.2f} ns")
+    device, (value, time) = measure.worst_device(minima)
+    print(f"worst device {device} at {time * 1e9:.2f} ns")
+    print(f"headroom_mv = {value * 1e3:.2f}")
+
+
 def main(argv):
-    figures = {"s11": s11, "balun": balun, "stability": stability, "noise": noise, "power": power}
+    figures = {
+        "s11": s11,
+        "balun": balun,
+        "stability": stability,
+        "noise": noise,
+        "power": power,
+        "headroom": headroom,
+    }
     if len(argv) != 2 or argv[1] not in figures:
         print(f"usage: post.py {'|'.join(figures)}", file=sys.stderr)
         return 2

@@ -12,6 +12,5 @@ save vdd#branch
 tran 5p 600n 0 10p
 let supply = -i(vdd)
 wrdata supply.dat supply
-echo "supply_v = $&vdd"
 .endc
 .end

@@ -15,7 +15,7 @@ def main():
     best = measure.best_code(tank_db)
     small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
     mixer_db = chainlib.mixer_gain(corner, small)
-    trip_mv, _ = chainlib.detector_trip(corner, mixer_db)
+    trip_mv, _ = chainlib.detector_trip(corner)
     gains = [g + mixer_db for g in tank_db]
 
     # AC only, so the model has no limit here

@@ -6,7 +6,7 @@
 xlg RFIN rfg coil l=3.9n
 xls s VSS coil l=0.4n
 
-xcore rfg s outp outn ib_lna ib_cg ib_m2 VDD VSS rf_core
+xcore rfg s outp outn ib_n ib_cg VDD VSS rf_core
 
 * cascode stage and trimmed tank
 xamp outp outn tp tn ib_cas VDD VSS cascode_amp
@@ -24,5 +24,5 @@ xmix tp tn LOP LON IFP IFN ib_gm ib_bl VDD VSS mixer
 xdet IFP IFN DRST ITH ib_det det ref VDD VSS env_detector
 xcmp det ref CLK CMP VDD VSS comparator
 
-xbias IBIAS ib_lna ib_cg ib_m2 ib_cas ib_gm ib_bl ib_det VDD VSS bias
+xbias IBIAS ib_n ib_cg ib_n ib_cas ib_gm ib_bl ib_det VDD VSS bias
 .ends rivtoll_fe

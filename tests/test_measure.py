@@ -206,9 +206,10 @@ def test_worst_both_orders_and_garbled():
 
 
 def test_noise_figure_of_noiseless_and_3db_amplifier():
-    source = 4 * 1.380649e-23 * 290 * 50
+    source = (4 * 1.380649e-23 * 290 * 50) ** 0.5
     assert measure.noise_figure_db(source, 290, 290, 50) == pytest.approx(0.0, abs=1e-9)
-    assert measure.noise_figure_db(2 * source, 290, 290, 50) == pytest.approx(3.0103, abs=1e-3)
+    assert measure.noise_figure_db(2**0.5 * source, 290, 290, 50) == pytest.approx(3.0103, abs=1e-3)
+    assert measure.noise_figure_db(2 * source, 290, 290, 50) == pytest.approx(6.0206, abs=1e-3)
     with pytest.raises(MeasureError):
         measure.noise_figure_db(0.0, 290, 290, 50)
 

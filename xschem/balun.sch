@@ -43,26 +43,26 @@ C {sg13g2_pr/rppd.sym} -300 -250 0 0 {name=RBX w=4u l=9u model=rppd body=VSS spi
 C {lab_pin.sym} -300 -280 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} -300 -220 0 0 {name=l18 lab=X}
 T {bleed, M3 keeps half of M1} -280 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RBY w=4u l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RBY w=4u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -280 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 900 -220 0 0 {name=l20 lab=Y}
-T {bleed, same as RBX} 920 -210 0 0 0.2 0.2 {}
+T {bleed, 12% over RBX to even out M3 and M4} 920 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=CM model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 0 {name=l21 lab=G2}
 C {lab_pin.sym} 300 -70 0 0 {name=l22 lab=X}
 T {3 pF} 320 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M2 l=0.13u w=150u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M2 l=0.13u w=120u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l23 lab=Y}
 C {lab_pin.sym} 580 -100 0 0 {name=l24 lab=G2}
 C {lab_pin.sym} 620 -70 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 620 -100 0 0 {name=l26 lab=VSS}
-T {gm 25 mS, twice gm4} 640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MR2 l=0.13u w=3.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of M1, twice the current of M4} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MR2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l27 lab=IBM2}
 C {lab_pin.sym} 580 250 0 0 {name=l28 lab=IBM2}
 C {lab_pin.sym} 620 280 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 620 250 0 0 {name=l30 lab=VSS}
-T {one finger of M2} 640 290 0 0 0.2 0.2 {}
+T {one finger, shares a node with M1 diode} 640 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=RB2 w=0.5u l=19.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 220 0 0 {name=l31 lab=IBM2}
 C {lab_pin.sym} 300 280 0 0 {name=l32 lab=G2}

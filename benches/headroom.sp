@@ -1,0 +1,38 @@
+* headroom: VDS and VDSAT of the signal-path devices at -31.5 dBm, LO running, code 8
+.param rf_ac=0 rf_avail=8.4e-3 lo_on=1 code=8
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code_drive.spice
+vclk clk 0 0
+vdrst drst 0 0
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+
+* PSP reports vds after it swaps source and drain, so sdint is kept to give the sign back
+save @n.xfe.xcore.xlna.xm1.nsg13_lv_nmos[vds] @n.xfe.xcore.xlna.xm1.nsg13_lv_nmos[vdss] @n.xfe.xcore.xlna.xm1.nsg13_lv_nmos[sdint]
+save @n.xfe.xcore.xbalun.xm2.nsg13_lv_nmos[vds] @n.xfe.xcore.xbalun.xm2.nsg13_lv_nmos[vdss] @n.xfe.xcore.xbalun.xm2.nsg13_lv_nmos[sdint]
+save @n.xfe.xcore.xbalun.xm3.nsg13_lv_nmos[vds] @n.xfe.xcore.xbalun.xm3.nsg13_lv_nmos[vdss] @n.xfe.xcore.xbalun.xm3.nsg13_lv_nmos[sdint]
+save @n.xfe.xcore.xbalun.xm4.nsg13_lv_nmos[vds] @n.xfe.xcore.xbalun.xm4.nsg13_lv_nmos[vdss] @n.xfe.xcore.xbalun.xm4.nsg13_lv_nmos[sdint]
+save @n.xfe.xamp.xm5.nsg13_lv_nmos[vds] @n.xfe.xamp.xm5.nsg13_lv_nmos[vdss] @n.xfe.xamp.xm5.nsg13_lv_nmos[sdint]
+save @n.xfe.xamp.xm6.nsg13_lv_nmos[vds] @n.xfe.xamp.xm6.nsg13_lv_nmos[vdss] @n.xfe.xamp.xm6.nsg13_lv_nmos[sdint]
+save @n.xfe.xamp.xm7.nsg13_lv_nmos[vds] @n.xfe.xamp.xm7.nsg13_lv_nmos[vdss] @n.xfe.xamp.xm7.nsg13_lv_nmos[sdint]
+save @n.xfe.xamp.xm8.nsg13_lv_nmos[vds] @n.xfe.xamp.xm8.nsg13_lv_nmos[vdss] @n.xfe.xamp.xm8.nsg13_lv_nmos[sdint]
+save @n.xfe.xamp.xm9.nsg13_lv_nmos[vds] @n.xfe.xamp.xm9.nsg13_lv_nmos[vdss] @n.xfe.xamp.xm9.nsg13_lv_nmos[sdint]
+save @n.xfe.xamp.xm10.nsg13_lv_nmos[vds] @n.xfe.xamp.xm10.nsg13_lv_nmos[vdss] @n.xfe.xamp.xm10.nsg13_lv_nmos[sdint]
+save @n.xfe.xmix.xm1.nsg13_lv_nmos[vds] @n.xfe.xmix.xm1.nsg13_lv_nmos[vdss] @n.xfe.xmix.xm1.nsg13_lv_nmos[sdint]
+save @n.xfe.xmix.xm2.nsg13_lv_nmos[vds] @n.xfe.xmix.xm2.nsg13_lv_nmos[vdss] @n.xfe.xmix.xm2.nsg13_lv_nmos[sdint]
+save @n.xfe.xmix.xm3.nsg13_lv_nmos[vds] @n.xfe.xmix.xm3.nsg13_lv_nmos[vdss] @n.xfe.xmix.xm3.nsg13_lv_nmos[sdint]
+save @n.xfe.xmix.xm4.nsg13_lv_nmos[vds] @n.xfe.xmix.xm4.nsg13_lv_nmos[vdss] @n.xfe.xmix.xm4.nsg13_lv_nmos[sdint]
+save @n.xfe.xmix.xm5.nsg13_lv_nmos[vds] @n.xfe.xmix.xm5.nsg13_lv_nmos[vdss] @n.xfe.xmix.xm5.nsg13_lv_nmos[sdint]
+save @n.xfe.xmix.xm6.nsg13_lv_nmos[vds] @n.xfe.xmix.xm6.nsg13_lv_nmos[vdss] @n.xfe.xmix.xm6.nsg13_lv_nmos[sdint]
+save @n.xfe.xmix.xm7.nsg13_lv_pmos[vds] @n.xfe.xmix.xm7.nsg13_lv_pmos[vdss] @n.xfe.xmix.xm7.nsg13_lv_pmos[sdint]
+save @n.xfe.xmix.xm8.nsg13_lv_pmos[vds] @n.xfe.xmix.xm8.nsg13_lv_pmos[vdss] @n.xfe.xmix.xm8.nsg13_lv_pmos[sdint]
+
+* 30 ns settle left out of the file, then one 10 MHz beat
+tran 5p 130n 30n 5p
+wrdata headroom.dat all
+.endc
+.end
