@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lna_input balun cascode_amp cap_bank mixer env_detector comparator bias
 NETLISTS := $(LEAVES:%=build/%.spice) build/rf_core.spice
 
-.PHONY: all netlists test clean
+.PHONY: all netlists test plots clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -28,6 +28,11 @@ build/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# datasheet plots, committed with their generator
+plots: all
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 tools/plots.py
 
 clean:
 	rm -rf build

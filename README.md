@@ -1,0 +1,66 @@
+# rivtoll
+
+rivtoll is a 5.8 GHz receive front-end hard macro in IHP SG13G2 for the toll-collection unit of a car. A single-ended antenna input goes to a 10 MHz differential IF with no off-chip balun. The balun is the capacitive cross-coupled common-gate/common-source stage of "A Low Noise and Low Power RF Front-End for 5.8-GHz DSRC Receiver in 0.13 um CMOS" (Section II). The RF tank carries a 4-bit cap bank that an on-chip envelope detector, a StrongARM comparator and the trim logic centre in production.
+
+This is the first cut. Every analog block is a transistor schematic sized by hand, and the core (input stage and balun) is not drawn yet.
+
+```
+            Lg                                     LT   LT
+RFIN --[C]--M1--X--+--M3(CG)--RL1--> OUTN ==+      |    |
+        Ls  |      |   ^ Cc1 from Y         |   +--+----+--+
+            |      +--M2(CS)--Y--M4(CG)--RL2--> OUTP ==> cascode_amp ==> tank + cap_bank[CODE]
+            |              ^ Cc2 from X     |   ==> mixer (LOP/LON) ==> IFP/IFN (1 pF loads)
+                                                                           |
+IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env_detector <- ITH
+                                          ^ CLK RST_N TRIM_START SCAN_EN SCAN_IN CODE_LOAD
+                                          v CODE[3:0] DRST TRIM_DONE SCAN_OUT
+```
+
+## Results
+
+RESULTS_TABLE
+
+## How the chain works
+
+M1 is an inductively degenerated common-source stage matched to 50 ohm, with a series MIM capacitor inside the macro, so that a DC-grounded antenna is safe. Its drain X is the source of the common-gate device M3 and drives the common-source device M2, whose gate is AC-coupled from X. The drain of M2 (node Y) is the source of the second common-gate device M4. Cc1 couples Y to the gate of M3 and Cc2 couples X to the gate of M4, so each common-gate device sees the difference of two nodes that swing in opposite directions, and M3 and M4 carry equal and opposite signal currents into equal rppd loads. M2 is as large as M1 and runs at twice the current of M4, so that Y swings as far as X and the body effect of M3 and M4 cancels. M1 and M2 take their gate bias from one node fed by two matched reference diodes, so a mismatch in the reference moves both currents alike.
+
+The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads with a pole near 60 MHz.
+
+During trim the logic steps the code, resets the envelope detector for one cycle, waits 8 cycles and counts three comparator decisions. The datasheet (doc/datasheet.md) gives the tester's procedure, the scan word and the reload of a stored code after reset.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells: lna_input, balun, cascode_amp, cap_bank, mixer, env_detector, comparator, bias |
+| spice/ | rf_core (lna_input and balun, the core to be drawn), coil, rivtoll_fe (the chain with its coils) |
+| rtl/rivtoll_trim.sv | trim state machine and scan register |
+| model/rivtoll_model.sv | real-number model of the chain for the trim search |
+| benches/ | ngspice decks, the command benches, the logic testbench and the measurements |
+| signoff/ | rivtoll.toml (our configuration), the locked limits and the pending list |
+| tests/ | tests of the measurements, test cases and planted faults |
+| doc/ | datasheet, design review table, design failures and plots |
+
+Leaf cells are netlisted by `make` into build/. The kit's sg13_lv subcircuit computes junction areas and perimeters from w and ng when none are given, so every device has them. Nets that will be long carry estimated wire loads (the kit's cparasitic).
+
+## Set-up and commands
+
+The project needs ngspice, xschem, Icarus Verilog, Yosys, make, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+
+Run the chain at typical and print its figures:
+
+    make && signoff sim signoff/rivtoll.toml chain --corner tt
+
+Run the tests (the measurement tests, then `signoff run` on each configuration in signoff/):
+
+    make test
+
+`.ci/run` installs the Python packages, builds everything and runs `make test`. `make plots` redraws doc/tank_gain.png with tools/plots.py.
+
+## Benches
+
+BENCH_TABLE
+
+## Open items
+
+Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints.
