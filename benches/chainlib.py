@@ -220,7 +220,7 @@ def mixer_gain(corner, amplitude):
 
 def detector_trip(corner, guess_mv=120.0, tries=6):
     """IF differential peak at which the detector output crosses the comparator reference
-    100 ns after its reset, interpolated in dB between two runs that bracket it."""
+    when the logic decides, interpolated in dB between two runs that bracket it."""
     release_ns = 40
 
     def margin_at(factor):
@@ -228,7 +228,8 @@ def detector_trip(corner, guess_mv=120.0, tries=6):
         emf = guess_mv * factor * 1e-3 * 15
         t, vif, margin, _ = if_block_run(corner, f"trip_{factor:g}", 170, release_ns, if_amplitude=emf)
         if_peak, _ = measure.tone(t, vif, F_IF, 60e-9, 1)
-        at = release_ns * 1e-9 + 100e-9
+        # the logic's majority rests on the middle of its three decisions, 112.5 ns after release
+        at = release_ns * 1e-9 + 112.5e-9
         return measure.db20(if_peak * 1e3), float(measure.np.interp(at, t, margin))
 
     low, high = margin_at(0.7), margin_at(1.4)

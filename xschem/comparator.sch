@@ -32,7 +32,7 @@ C {lab_pin.sym} 1180 -30 0 1 {name=l13 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1180 30 0 1 {name=l15 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1180 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {input pair, offset near 2 mV} 1190 -60 0 0 0.2 0.2 {}
+T {input pair, 0.4u for matching} 1190 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=M3 l=0.4u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l17 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=INN}
@@ -68,6 +68,7 @@ C {lab_pin.sym} 540 230 0 1 {name=l37 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 500 260 0 0 {name=l38 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 540 290 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 260 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {reset to VSS while CLK low} 550 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 260 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l41 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 820 260 0 0 {name=l42 sig_type=std_logic lab=CLKB}
@@ -78,6 +79,7 @@ C {lab_pin.sym} 1180 230 0 1 {name=l45 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1140 260 0 0 {name=l46 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 1180 290 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 260 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {reset to VSS while CLK low} 1190 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 260 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 230 0 1 {name=l49 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1460 260 0 0 {name=l50 sig_type=std_logic lab=CLKB}
@@ -99,6 +101,7 @@ C {lab_pin.sym} 2460 230 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 260 0 0 {name=l62 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 2460 290 0 1 {name=l63 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 2460 260 0 1 {name=l64 sig_type=std_logic lab=VDD}
+T {OP high means INP below INN} 2470 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MNR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 1 {name=l65 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 180 520 0 0 {name=l66 sig_type=std_logic lab=OP}
@@ -109,6 +112,7 @@ C {lab_pin.sym} 540 490 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 520 0 0 {name=l70 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 540 550 0 1 {name=l71 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 540 520 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {NAND set-reset latch} 550 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 520 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 490 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 520 0 0 {name=l74 sig_type=std_logic lab=QB}
@@ -149,6 +153,7 @@ C {lab_pin.sym} 540 750 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 780 0 0 {name=l102 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 540 810 0 1 {name=l103 sig_type=std_logic lab=QI}
 C {lab_pin.sym} 540 780 0 1 {name=l104 sig_type=std_logic lab=VDD}
+T {output buffer} 550 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=MNO1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 750 0 1 {name=l105 sig_type=std_logic lab=QI}
 C {lab_pin.sym} 820 780 0 0 {name=l106 sig_type=std_logic lab=Q}
