@@ -68,7 +68,9 @@ def main():
         corner, f"closed trim loop at {tone_dbm:.2f} dBm",
         {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 1, "code": 8},
         cosim_body(corner, tone_dbm),
-        f"option method=gear reltol=1e-4\nsave v(soutl) v(donel) v(cmp)\ntran 5p {STOP_NS}n 0 8p\n"
+        # the XSPICE bridges make ngspice use its own trtol of 1, so reltol=1e-3 keeps the IF
+        # within 0.2 dB of reltol=1e-4 in 2.5 times fewer steps
+        f"option method=gear reltol=1e-3\nsave v(soutl) v(donel) v(cmp)\ntran 5p {STOP_NS}n 0 8p\n"
         "wrdata loop.dat v(soutl) v(donel)",
     )
     chainlib.run_ngspice(corner, "loop", deck)

@@ -7,7 +7,7 @@ vdrst drst 0 0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3
 save vdd#branch
 tran 5p 600n 0 10p
 let supply = -i(vdd)
