@@ -24,7 +24,7 @@ def main():
     linear_mv = measure.available_voltage(-31.5) * 10 ** (gains[best] / 20) * 1e3
     limit_mv = chainlib.limit_for(rf_drop + mixer_drop, linear_mv)
     params = corner.folder / "model.par"
-    chainlib.write_model_params(params, gains, trip_mv, 20.0, limit_mv)
+    chainlib.write_model_params(params, gains, trip_mv, chainlib.DETECTOR_TAU_NS, limit_mv)
     search = chainlib.tone_search(corner, params)
     code = search["code"]
 

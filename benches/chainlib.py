@@ -120,6 +120,11 @@ def ac_gains(corner):
     return [measure.db20(values[f"gain_{code}"]) for code in range(16)]
 
 
+# The trip is read from the transistors at the moment the logic decides, so it already holds
+# the detector's settling, and the model's detector settles at once.
+DETECTOR_TAU_NS = 1.0
+
+
 def write_model_params(path, gains_db, trip_mv, tau_ns, limit_mv, latch_ns=1.0):
     if len(gains_db) != 16:
         raise MeasureError("model needs 16 gains")

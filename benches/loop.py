@@ -53,7 +53,7 @@ def main():
     mixer_db = chainlib.mixer_gain(corner, small)
     trip_mv, _ = chainlib.detector_trip(corner)
     params = corner.folder / "model.par"
-    chainlib.write_model_params(params, [g + mixer_db for g in tank_db], trip_mv, 20.0, 1e6)
+    chainlib.write_model_params(params, [g + mixer_db for g in tank_db], trip_mv, chainlib.DETECTOR_TAU_NS, 1e6)
     search = chainlib.tone_search(corner, params)
     tone_dbm = search["tone_dbm"]
 

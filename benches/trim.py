@@ -20,7 +20,7 @@ def main():
 
     # AC only, so the model has no limit here
     params = corner.folder / "model.par"
-    chainlib.write_model_params(params, gains, trip_mv, 20.0, 1e6)
+    chainlib.write_model_params(params, gains, trip_mv, chainlib.DETECTOR_TAU_NS, 1e6)
     search = chainlib.tone_search(corner, params)
 
     print("gains_db: " + " ".join(f"{g:.2f}" for g in gains))
