@@ -150,10 +150,10 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l78 lab=PC}
 C {lab_pin.sym} 1220 1230 0 0 {name=l79 lab=LB}
 C {lab_pin.sym} 1220 1200 0 0 {name=l80 lab=VDD}
 T {25 uA into LB} 1240 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=R13 w=0.5u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=R13 w=0.5u l=14.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1170 0 0 {name=l81 lab=LB}
 C {lab_pin.sym} 1600 1230 0 0 {name=l82 lab=LD}
-T {LB 0.16 V above IBGM} 1640 1245 0 0 0.2 0.2 {}
+T {LB 0.19 V above IBGM, VDS shared by M1 and quad} 1640 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M15 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l83 lab=LD}
 C {lab_pin.sym} 1980 1200 0 0 {name=l84 lab=LD}
