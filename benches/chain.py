@@ -18,6 +18,7 @@ def main():
     large = measure.available_voltage(-31.5) * 10 ** (tank_db[best] / 20)
     mixer_db = chainlib.mixer_gain(corner, small)
     mixer_drop = mixer_db - chainlib.mixer_gain(corner, large)
+    range_drop = mixer_db - chainlib.mixer_gain(corner, 1.5 * large)
     rf_drop = chainlib.rf_compression(corner, best)
     trip_mv, _ = chainlib.detector_trip(corner)
     gains = [g + mixer_db for g in tank_db]
@@ -49,6 +50,7 @@ def main():
     print(f"mixer_gain_db = {mixer_db:.3f}")
     print(f"rf_drop_db = {rf_drop:.3f}")
     print(f"mixer_drop_db = {mixer_drop:.3f}")
+    print(f"mixer_range_drop_db = {range_drop:.3f}")
     print(f"conv_gain_db = {conv_gain:.3f}")
     print(f"detect_errors = {errors}")
     print(f"compression_db = {search['compression_db']:.3f}")

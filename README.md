@@ -18,7 +18,31 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic netlists (no drawn core yet) with estimated wire loads, run by `signoff sim` on the benches named in the last column. Model figures come from the real-number model with its parameters taken from transistor runs at the same corner, as the chain bench does it.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
+|---|---|---|---|---|---|---|
+| Conversion gain | >= 24 dB | 29.3 dB | 24.9 dB | 29.6 dB | 31.9 dB | schematic, chain |
+| Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | schematic, chain |
+| S11 at 5.8 GHz | <= -7 dB | -15.5 dB | -15.5 dB | -15.4 dB | -15.0 dB | schematic, s11 |
+| Supply power at 1.2 V | <= 18 mW | 10.2 mW | | | | schematic, power |
+| Ringing after a kick | <= 0.1 | 4e-6 | 4e-6 | 3e-6 | 5e-6 | schematic, stability |
+| Balun imbalance | <= 1 dB | 0.00 dB | 0.02 dB | 0.02 dB | 0.03 dB | schematic, balun |
+| Balun phase error | <= 10 deg | 3.7 deg | 4.7 deg | 3.3 deg | 3.2 deg | schematic, balun |
+| Balun imbalance, 30 mismatch samples | <= 1 dB | 1.13 dB (open) | | | | schematic, balun |
+| Balun phase error, 30 mismatch samples | <= 10 deg | 4.7 deg | | | | schematic, balun |
+| Gain drop at -31.5 dBm | <= 1 dB | 0.20 dB | 0.10 dB | 0.25 dB | 0.32 dB | model, chain |
+| Model against transistors | <= 1 dB | 0.32 dB | 0.25 dB | 0.37 dB | 0.52 dB | model and schematic, chain |
+| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0.02 dB | model with logic, trim |
+| Tone over the trip | 2 to 4 dB | 3.6 to 3.7 dB | 3.1 to 3.9 dB | 3.0 to 3.3 dB | 3.1 to 3.2 dB | model with logic, trim |
+| Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 4 | schematic, trim |
+| Closed trim loop, trim loss | <= 1 dB | 0.14 dB (code 6, best 7) | | | | schematic with logic, loop |
+| Mixer drop at 1.5 times the input (own row) | <= 1 dB | | | | 0.60 dB | schematic, mixer runs of the chain bench |
+| Headroom, VDS - VDSAT (own row) | >= 50 mV | 78 mV | 65 mV | 73 mV | 43 mV (open) | schematic, headroom |
+| LNA noise figure (stretch) | <= 4.5 dB | 3.2 dB | 4.4 dB | 2.7 dB | 2.6 dB | schematic, noise |
+| Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.5 dB | 7.4 dB | 4.9 dB | 4.5 dB | estimate from .noise to the tank, mixer left out, noise |
+
+The trim and logic rows need no transistors beyond those listed. The logic bench (Icarus, around the model) reports 0 failures and 0 unknown outputs after reset. The flow rows (setup, hold, routing of the trim logic) are not built yet and stand in signoff/pending with the other open items.
 
 ## How the chain works
 
@@ -59,7 +83,18 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
 ## Benches
 
-BENCH_TABLE
+| Bench | Kind | What it runs |
+|---|---|---|
+| chain | command | tank gain per code (AC), mixer and detector runs, the datasheet's tone search through the model and rivtoll_trim in Icarus, then two 300 ns transients of the whole chain at the picked code, 3 dB above and 6 dB below the trip |
+| s11 | deck | one-point AC at 5.8 GHz, whole chain, code 8 |
+| power | deck | 600 ns transient, LO running, CLK stopped, mean supply current from 100 to 600 ns |
+| stability | deck | 20 ps current kicks into node X and into the tank, ringing 15 to 20 ns later over the first peak |
+| balun | deck | one-point AC at 5.8 GHz, balun outputs loaded by the cascode stage, code 8, and 30 mismatch samples at tt |
+| noise | deck | .noise at 5.8 GHz to the balun output and to the tank |
+| headroom | deck | 130 ns transient at -31.5 dBm with the LO running, VDS - VDSAT of every signal-path device |
+| trim | command | tank gain per code with the tank shifted by -15%, 0 and +15% (AC only), then the tone search and trim through the model |
+| loop | command | 3.45 us closed-loop transient at tt with rivtoll_trim in ngspice's d_cosim, the code read back through SCAN_OUT |
+| logic | command | self-checking Icarus testbench of rivtoll_trim around the model, with a reset test |
 
 ## Open items
 

@@ -4,7 +4,11 @@ Each failure met while building the first cut, with its cause and the fix that w
 
 ## Tank resonating above 5.8 GHz at every code
 
-With coils of 1.1 nH the AC run of the whole chain at tt put the tank peak at 8.1 GHz for code 0 and at 5.8 GHz only for code 15. The fixed capacitance on the tank (cascode drains, mixer coupling, wiring and the bank's off state) was smaller than the hand estimate. The coils were raised to 1.46 nH, which puts the peak at 5.85 GHz for code 7, and one unit is then about 4.3% of the resonating capacitance.
+With coils of 1.1 nH the AC run of the whole chain at tt put the tank peak at 8.1 GHz for code 0 and at 5.8 GHz only for code 15. The fixed capacitance on the tank (cascode drains, mixer coupling, wiring and the bank's off state) was smaller than the hand estimate. The coils were raised to 1.46 nH, which puts the peak at 5.85 GHz for code 7.
+
+## Input match centred at 6.1 GHz
+
+With Lg at 3.9 nH the S11 minimum sat at 6.1 GHz, because the series DC-blocking capacitor in lna_input cancels part of Lg. Lg is now 4.3 nH, and the minimum is at 5.8 GHz (-15.5 dB at tt).
 
 ## Noise figure of 92 dB
 
@@ -12,4 +16,24 @@ The first noise bench printed an LNA noise figure of 92 dB at tt. ngspice gives 
 
 ## Balun imbalance over mismatch
 
-Over 30 mismatch samples at tt the balun's amplitude imbalance reaches 3.9 dB (sigma 0.75 dB), although it is 0.36 dB without mismatch. The output currents of M3 and M4 follow the ratio of their gm, which follows their bias currents. Those are set by one-finger reference diodes of 2.5 um by 0.13 um for M1 and M2, and the bleed resistors take half of each current, which doubles the relative error in M3 and M4. This row is still open.
+Over 30 mismatch samples at tt the balun's amplitude imbalance first reached 3.9 dB (sigma 0.75 dB), although it was 0.36 dB without mismatch. The output currents of M3 and M4 follow their bias currents, which were set by separate one-finger reference diodes for M1 and M2, and the bleed resistors take half of each current, which doubles the relative error in M3 and M4. M1 and M2 are now equal devices on one gate-bias node fed by both diodes, so a diode's error moves both currents alike, and the Y bleed is 12% stronger to even out the nominal imbalance (0.004 dB at tt). The worst sample is now 1.10 dB (sigma 0.27 dB), still over the 1 dB row. What is left is the mismatch of M1 against M2, doubled by the bleeds, and the row stays open.
+
+## Cascode stage short of gain
+
+The first cascode stage gave 3.7 dB from the balun output to the tank against 6 dB planned. Its 0.5 pF input coupling capacitors lost 1.8 dB against the gate capacitance, and the tails ran at 0.85 mA instead of 1 mA because the mirror diode had a different finger width. The coupling capacitors are now 1.35 pF, the degeneration is 94 ohm, and the diode and replica use the tails' finger width. The stage gives 6.2 dB at tt.
+
+## Cap bank with a low off-state Q
+
+The off-state bias resistors of 20 kohm on every bit left bit 0 with an off-state Q of 25, and the cell carried its own 10 fF wire loads that rivtoll_fe already counts. Bits 0 to 2 now have 40 kohm, bit 3 keeps 20 kohm so that it settles within the 100 ns wait of a code, and each bit is built from repeated unit MIMs so that the weights stay binary in area and edge.
+
+## Mixer with a conversion loss
+
+The first mixer had -2 to -4 dB of conversion gain at every corner. Its LO coupling put 0.5 V of LO on quad gates biased at 1.04 V, so the quad sources rode up and the quad sat in triode, and the degeneration was not a scaled copy of its replica. The LO now reaches the gates through a 17 fF divider (0.2 V of LO), the LO bias follows a half-size copy of the transconductor's replica, the transconductor is 15 units of its replica, and the loads are 3.2 kohm. The gain is 9.9 dB at tt. The bleed follows (VDD - 0.85 V) over a resistor, so the load drop grows with the supply to 0.54 V at ff_cold. In the chain at ff_cold the tank carries 105 mV peak differential at -31.5 dBm, and the mixer loses 0.24 dB there and 0.6 dB at 1.5 times that level. The transconductor and the quad share only about 100 mV of VDS margin at ff_cold, so the headroom row is still open there.
+
+## Slow closed-loop transient
+
+The first loop run had not finished after 75 minutes. Any XSPICE bridge in a deck makes ngspice tighten its truncation tolerance (its own xtrtol of 1 in place of trtol of 7), which doubled the time points, and reltol=1e-4 doubled them again. The loop now runs with reltol=1e-3 and ngspice's XSPICE tolerance, which keeps the IF amplitude within 0.2 dB of the tight run. A loose reltol with the normal trtol was 1 dB low on the IF, so the chain transients use reltol=1e-3 with trtol=1.
+
+## Detector trip taken before the decisions
+
+The chain bench first read the detector margin 100 ns after release, where it has settled to about 84% of its final value, so its trip was 0.5 to 0.7 dB below the trip that the logic sees. The logic's majority rests on the middle of its three decisions, so the trip is now read 112.5 ns after release.
