@@ -8,7 +8,7 @@ import chainlib
 import measure
 from chainlib import CLOCK_NS, MeasureError, ROOT
 
-SCAN_NS = 3256.0
+SCAN_NS = 3106.0
 STOP_NS = SCAN_NS + 14 * CLOCK_NS + 20
 
 

@@ -93,7 +93,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | noise | deck | .noise at 5.8 GHz to the balun output and to the tank |
 | headroom | deck | 130 ns transient at -31.5 dBm with the LO running, VDS - VDSAT of every signal-path device |
 | trim | command | tank gain per code with the tank shifted by -15%, 0 and +15% (AC only), then the tone search and trim through the model |
-| loop | command | 3.45 us closed-loop transient at tt with rivtoll_trim in ngspice's d_cosim, the code read back through SCAN_OUT |
+| loop | command | 3.3 us closed-loop transient at tt with rivtoll_trim in ngspice's d_cosim, the code read back through SCAN_OUT |
 | logic | command | self-checking Icarus testbench of rivtoll_trim around the model, with a reset test |
 
 ## Open items
