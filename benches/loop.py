@@ -68,9 +68,10 @@ def main():
         corner, f"closed trim loop at {tone_dbm:.2f} dBm",
         {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 1, "code": 8},
         cosim_body(corner, tone_dbm),
-        # the XSPICE bridges make ngspice use its own trtol of 1, so reltol=1e-3 keeps the IF
-        # within 0.2 dB of reltol=1e-4 in 2.5 times fewer steps
-        f"option method=gear reltol=1e-3\nsave v(soutl) v(donel) v(cmp)\ntran 5p {STOP_NS}n 0 8p\n"
+        # XSPICE bridges make ngspice use xtrtol (1) in place of trtol. With reltol=1e-3 and an
+        # xtrtol of 2 the IF is within 0.5 dB of a reltol=1e-4 run, well inside the 2 to 4 dB that
+        # the tone stands over the trip, in a third of the steps, which keeps CI under 30 minutes.
+        f"option method=gear reltol=1e-3 xtrtol=2\nsave v(soutl) v(donel) v(cmp)\ntran 5p {STOP_NS}n 0 8p\n"
         "wrdata loop.dat v(soutl) v(donel)",
     )
     chainlib.run_ngspice(corner, "loop", deck)

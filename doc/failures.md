@@ -32,7 +32,7 @@ The first mixer had -2 to -4 dB of conversion gain at every corner. Its LO coupl
 
 ## Slow closed-loop transient
 
-The first loop run had not finished after 75 minutes. Any XSPICE bridge in a deck makes ngspice tighten its truncation tolerance (its own xtrtol of 1 in place of trtol of 7), which doubled the time points, and reltol=1e-4 doubled them again. The loop now runs with reltol=1e-3 and ngspice's XSPICE tolerance, which keeps the IF amplitude within 0.2 dB of the tight run. A loose reltol with the normal trtol was 1 dB low on the IF, so the chain transients use reltol=1e-3 with trtol=1.
+The first loop run had not finished after 75 minutes. Any XSPICE bridge in a deck makes ngspice tighten its truncation tolerance (its own xtrtol of 1 in place of trtol of 7), which doubled the time points, and reltol=1e-4 doubled them again. With reltol=1e-3 the loop took 26 minutes in CI, which with the planted faults made CI 32 minutes. It now runs with reltol=1e-3 and an XSPICE tolerance (xtrtol) of 2, which keeps the IF amplitude within 0.5 dB of a reltol=1e-4 run in a third of the steps. A loose reltol with the normal trtol of 7 was 1 dB low on the IF, so the chain transients use reltol=1e-3 with trtol=1 (0.2 dB).
 
 ## Detector trip taken before the decisions
 
