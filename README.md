@@ -18,11 +18,11 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-All figures below come from the schematic netlists (no drawn core yet) with estimated wire loads, run by `signoff sim` on the benches named in the last column. Model figures come from the real-number model with its parameters taken from transistor runs at the same corner, as the chain bench does it.
+Every figure below comes from the CI run of commit c01b366 on a clean clone (`.ci/run`, `signoff run signoff/rivtoll.toml`), on the schematic netlists with estimated wire loads, since the core is not drawn yet. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
-| Conversion gain | >= 24 dB | 29.3 dB | 24.9 dB | 29.6 dB | 31.9 dB | schematic, chain |
+| Conversion gain | >= 24 dB | 29.4 dB | 25.1 dB | 29.7 dB | 31.9 dB | schematic, chain |
 | Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | schematic, chain |
 | S11 at 5.8 GHz | <= -7 dB | -15.5 dB | -15.5 dB | -15.4 dB | -15.0 dB | schematic, s11 |
 | Supply power at 1.2 V | <= 18 mW | 10.2 mW | | | | schematic, power |
@@ -31,18 +31,19 @@ All figures below come from the schematic netlists (no drawn core yet) with esti
 | Balun phase error | <= 10 deg | 3.7 deg | 4.7 deg | 3.3 deg | 3.2 deg | schematic, balun |
 | Balun imbalance, 30 mismatch samples | <= 1 dB | 1.13 dB (open) | | | | schematic, balun |
 | Balun phase error, 30 mismatch samples | <= 10 deg | 4.7 deg | | | | schematic, balun |
-| Gain drop at -31.5 dBm | <= 1 dB | 0.20 dB | 0.10 dB | 0.25 dB | 0.32 dB | model, chain |
-| Model against transistors | <= 1 dB | 0.32 dB | 0.25 dB | 0.37 dB | 0.52 dB | model and schematic, chain |
-| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0.02 dB | model with logic, trim |
-| Tone over the trip | 2 to 4 dB | 3.6 to 3.7 dB | 3.1 to 3.9 dB | 3.0 to 3.3 dB | 3.1 to 3.2 dB | model with logic, trim |
+| Gain drop at -31.5 dBm | <= 1 dB | 0.21 dB | 0.11 dB | 0.26 dB | 0.33 dB | model, chain |
+| Model against transistors | <= 1 dB | 0.36 dB | 0.30 dB | 0.40 dB | 0.58 dB | model and schematic, chain |
+| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0 dB | model with logic, trim |
+| Tone over the trip | 2 to 4 dB | 3.50 to 3.65 dB | 3.10 to 3.48 dB | 3.11 to 3.42 dB | 3.08 to 3.99 dB | model with logic, trim |
 | Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 4 | schematic, trim |
-| Closed trim loop, trim loss | <= 1 dB | 0.14 dB (code 6, best 7) | | | | schematic with logic, loop |
-| Mixer drop at 1.5 times the input (own row) | <= 1 dB | | | | 0.60 dB | schematic, mixer runs of the chain bench |
+| Closed trim loop, trim loss | <= 1 dB | 0.14 dB (code 6, best 7, window 2 to 9) | | | | schematic with logic, loop |
+| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL around the model, logic |
+| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.33 dB | 0.17 dB | 0.42 dB | 0.60 dB | schematic, chain |
 | Headroom, VDS - VDSAT (own row) | >= 50 mV | 78 mV | 65 mV | 73 mV | 43 mV (open) | schematic, headroom |
 | LNA noise figure (stretch) | <= 4.5 dB | 3.2 dB | 4.4 dB | 2.7 dB | 2.6 dB | schematic, noise |
 | Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.5 dB | 7.4 dB | 4.9 dB | 4.5 dB | estimate from .noise to the tank, mixer left out, noise |
 
-The trim and logic rows need no transistors beyond those listed. The logic bench (Icarus, around the model) reports 0 failures and 0 unknown outputs after reset. The flow rows (setup, hold, routing of the trim logic) are not built yet and stand in signoff/pending with the other open items.
+The flow rows (setup, hold and routing of the trim logic) are not built yet. They stand in signoff/pending with the other open items, and the run's verdict is SIGNOFF OPEN. The three planted faults (a logic slip, Cc2 wired to Y, and half of bit 3 of the bank wired to bit 2) are each caught.
 
 ## How the chain works
 
@@ -95,6 +96,8 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | trim | command | tank gain per code with the tank shifted by -15%, 0 and +15% (AC only), then the tone search and trim through the model |
 | loop | command | 3.3 us closed-loop transient at tt with rivtoll_trim in ngspice's d_cosim, the code read back through SCAN_OUT |
 | logic | command | self-checking Icarus testbench of rivtoll_trim around the model, with a reset test |
+
+The CI run above took 22 minutes on 8 cores. The longest single run is the loop (about 15 minutes), then the chain at each corner (about 5 minutes), the power run (2 minutes) and each trim run (under a minute); the planted faults added 4.4 minutes. The loop sets the wall time.
 
 ## Open items
 

@@ -8,7 +8,7 @@ With coils of 1.1 nH the AC run of the whole chain at tt put the tank peak at 8.
 
 ## Input match centred at 6.1 GHz
 
-With Lg at 3.9 nH the S11 minimum sat at 6.1 GHz, because the series DC-blocking capacitor in lna_input cancels part of Lg. Lg is now 4.3 nH, and the minimum is at 5.8 GHz (-15.5 dB at tt).
+With Lg at 3.9 nH the S11 minimum sat at 6.1 GHz, because the series DC-blocking capacitor in lna_input cancels part of Lg. Lg is now 4.3 nH, and the s11 bench puts the minimum at 5.8 GHz (-15.5 dB at tt).
 
 ## Noise figure of 92 dB
 
@@ -20,20 +20,20 @@ Over 30 mismatch samples at tt the balun's amplitude imbalance first reached 3.9
 
 ## Cascode stage short of gain
 
-The first cascode stage gave 3.7 dB from the balun output to the tank against 6 dB planned. Its 0.5 pF input coupling capacitors lost 1.8 dB against the gate capacitance, and the tails ran at 0.85 mA instead of 1 mA because the mirror diode had a different finger width. The coupling capacitors are now 1.35 pF, the degeneration is 94 ohm, and the diode and replica use the tails' finger width. The stage gives 6.2 dB at tt.
+In whole-chain AC runs at tt the first cascode stage gave 3.7 dB from the balun output to the tank against 6 dB planned. Its 0.5 pF input coupling capacitors lost 1.8 dB against the gate capacitance, and the tails ran at 0.85 mA instead of 1 mA because the mirror diode had a different finger width. The coupling capacitors are now 1.35 pF, the degeneration is 94 ohm, and the diode and replica use the tails' finger width. The same runs give 6.2 dB at tt.
 
 ## Cap bank with a low off-state Q
 
-The off-state bias resistors of 20 kohm on every bit left bit 0 with an off-state Q of 25, and the cell carried its own 10 fF wire loads that rivtoll_fe already counts. Bits 0 to 2 now have 40 kohm, bit 3 keeps 20 kohm so that it settles within the 100 ns wait of a code, and each bit is built from repeated unit MIMs so that the weights stay binary in area and edge.
+In AC runs of the bank alone, the off-state bias resistors of 20 kohm on every bit left bit 0 with an off-state Q of 25, and the cell carried its own 10 fF wire loads that rivtoll_fe already counts. Bits 0 to 2 now have 40 kohm, bit 3 keeps 20 kohm so that it settles within the 100 ns wait of a code, and each bit is built from repeated unit MIMs so that the weights stay binary in area and edge.
 
 ## Mixer with a conversion loss
 
-The first mixer had -2 to -4 dB of conversion gain at every corner. Its LO coupling put 0.5 V of LO on quad gates biased at 1.04 V, so the quad sources rode up and the quad sat in triode, and the degeneration was not a scaled copy of its replica. The LO now reaches the gates through a 17 fF divider (0.2 V of LO), the LO bias follows a half-size copy of the transconductor's replica, the transconductor is 15 units of its replica, and the loads are 3.2 kohm. The gain is 9.9 dB at tt. The bleed follows (VDD - 0.85 V) over a resistor, so the load drop grows with the supply to 0.54 V at ff_cold. In the chain at ff_cold the tank carries 105 mV peak differential at -31.5 dBm, and the mixer loses 0.24 dB there and 0.6 dB at 1.5 times that level. The transconductor and the quad share only about 100 mV of VDS margin at ff_cold, so the headroom row is still open there.
+In transients of the mixer cell alone (tank-like source, LO from 50 ohm) the first mixer had -2 to -4 dB of conversion gain at every corner. Its LO coupling put 0.5 V of LO on quad gates biased at 1.04 V, so the quad sources rode up and the quad sat in triode, and the degeneration was not a scaled copy of its replica. The LO now reaches the gates through a 17 fF divider (0.2 V of LO), the LO bias follows a half-size copy of the transconductor's replica, the transconductor is 15 units of its replica, and the loads are 3.2 kohm. The same bench gives 9.9 dB at tt, and the chain bench's mixer run 9.2 dB. The bleed follows (VDD - 0.85 V) over a resistor, so the load drop grows with the supply to 0.54 V at ff_cold. In the chain bench's mixer runs at ff_cold the tank carries 105 mV peak differential at -31.5 dBm, and the mixer loses 0.24 dB there and 0.6 dB at 1.5 times that level. The transconductor and the quad share only about 100 mV of VDS margin at ff_cold, so the headroom row is still open there.
 
 ## Slow closed-loop transient
 
-The first loop run had not finished after 75 minutes. Any XSPICE bridge in a deck makes ngspice tighten its truncation tolerance (its own xtrtol of 1 in place of trtol of 7), which doubled the time points, and reltol=1e-4 doubled them again. With reltol=1e-3 the loop took 26 minutes in CI, which with the planted faults made CI 32 minutes. It now runs with reltol=1e-3 and an XSPICE tolerance (xtrtol) of 2, which keeps the IF amplitude within 0.5 dB of a reltol=1e-4 run in a third of the steps. A loose reltol with the normal trtol of 7 was 1 dB low on the IF, so the chain transients use reltol=1e-3 with trtol=1 (0.2 dB).
+The first run of the loop bench at tt had not finished after 75 minutes. Any XSPICE bridge in a deck makes ngspice tighten its truncation tolerance (its own xtrtol of 1 in place of trtol of 7), which doubled the time points, and reltol=1e-4 doubled them again. With reltol=1e-3 the loop took 26 minutes in the CI run of commit eeeee0e, which with the planted faults made CI 32 minutes. It now runs with reltol=1e-3 and an XSPICE tolerance (xtrtol) of 2, which keeps the IF amplitude within 0.5 dB of a reltol=1e-4 run in a third of the steps. A loose reltol with the normal trtol of 7 was 1 dB low on the IF, so the chain transients use reltol=1e-3 with trtol=1 (0.2 dB).
 
 ## Detector trip taken before the decisions
 
-The chain bench first read the detector margin 100 ns after release, where it has settled to about 84% of its final value, so its trip was 0.5 to 0.7 dB below the trip that the logic sees. The logic's majority rests on the middle of its three decisions, so the trip is now read 112.5 ns after release.
+The chain bench first read the detector margin 100 ns after release. Transients of the detector and comparator alone show that the margin has settled to about 84% of its final value there, so its trip was 0.5 to 0.7 dB below the trip that the logic sees. The logic's majority rests on the middle of its three decisions, so the trip is now read 112.5 ns after release.
