@@ -35,11 +35,11 @@ The tank is trimmed once, on the tester, with a 5.8 GHz tone at RFIN and the LO 
 
 1. Assert RST_N low, then release it. CLK runs at 80 MHz.
 2. Set the tone to a low level (for example -50 dBm) and pulse TRIM_START.
-3. Wait for TRIM_DONE (3.0 us) and shift the 13-bit result out with SCAN_EN high.
+3. Wait for TRIM_DONE (about 3.03 us after TRIM_START) and shift the 13-bit result out with SCAN_EN high.
 4. While the valid bit is 0, raise the tone by 1 dB and repeat from step 2.
 5. At the first valid result, raise the tone by a further 3 dB and trim again. This result is the one stored.
 
-The tone then lies 2 to 4 dB above the comparator's trip at the best code. At typical the trip is near -40 dBm at RFIN and the tone ends near -37 dBm.
+The tone then lies 3 to 4 dB above the comparator's trip at the best code. In the loop bench at tt (CI run of commit c01b366, schematic) the first window appeared at -38 dBm and the tone ended at -35 dBm.
 
 A trim steps the code from 0 to 15, 15 clock cycles a code. The passing codes form a window, and the code latched is the middle of that window. A window that reaches code 0 is rounded down and one that reaches code 15 is rounded up. With no passing code the code returns to 8 and the valid bit stays 0.
 
