@@ -43,7 +43,7 @@ Every figure below comes from the CI run of commit c01b366 on a clean clone (`.c
 | LNA noise figure (stretch) | <= 4.5 dB | 3.2 dB | 4.4 dB | 2.7 dB | 2.6 dB | schematic, noise |
 | Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.5 dB | 7.4 dB | 4.9 dB | 4.5 dB | estimate from .noise to the tank, mixer left out, noise |
 
-The flow rows (setup, hold and routing of the trim logic) are not built yet. They stand in signoff/pending with the other open items, and the run's verdict is SIGNOFF OPEN. The three planted faults (a logic slip, Cc2 wired to Y, and half of bit 3 of the bank wired to bit 2) are each caught.
+The loop and power rows are judged at tt only. Outside CI, `signoff sim` ran both benches at the other corners on the same circuits (schematic): the closed loop trimmed to one code below the best at ss_hot, ss_cold and ff_cold, losing 0.19, 0.15 and 0.16 dB, and the supply power was 8.5, 8.0 and 12.2 mW. The flow rows (setup, hold and routing of the trim logic) are not built yet. They stand in signoff/pending with the other open items, and the run's verdict is SIGNOFF OPEN. The three planted faults (a logic slip, Cc2 wired to Y, and half of bit 3 of the bank wired to bit 2) are each caught.
 
 ## How the chain works
 
