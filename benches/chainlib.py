@@ -238,25 +238,35 @@ def detector_trip(corner, guess_mv=120.0, tries=6):
         return measure.db20(if_peak * 1e3), float(measure.np.interp(at, t, margin))
 
     low, high = margin_at(0.7), margin_at(1.4)
-    factors = [0.7, 1.4]
-    for _ in range(tries):
+    factor = 0.7
+    for attempt in range(tries + 1):
         if high[1] <= low[1]:
             raise MeasureError(f"detector margin does not grow with the IF: {low}, {high}")
         if low[1] <= 0 <= high[1]:
             break
+        if attempt == tries:
+            raise MeasureError(f"no bracket of the trip after {tries} more runs: {low}, {high}")
         if low[1] > 0:
-            factors[0] /= 2
-            high, low = low, margin_at(factors[0])
-            factors[1] = factors[0] * 2
+            factor /= 2
+            high, low = low, margin_at(factor)
         else:
-            factors[1] *= 2
-            low, high = high, margin_at(factors[1])
-            factors[0] = factors[1] / 2
-    else:
-        raise MeasureError(f"no bracket of the trip after {tries} more runs: {low}, {high}")
-    (x0, y0), (x1, y1) = low, high
-    trip_db = x0 - y0 * (x1 - x0) / (y1 - y0)
-    return 10 ** (trip_db / 20), (low, high)
+            factor *= 2
+            low, high = high, margin_at(2 * factor)
+    return 10 ** (measure.zero_crossing_db(low, high) / 20), (low, high)
+
+
+def linear_model(corner):
+    """Tank gain per code on transistors, the mixer's small-signal gain and the detector's trip,
+    written as model parameters with no compression (AC runs only)."""
+    tank_db = ac_gains(corner)
+    best = measure.best_code(tank_db)
+    small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
+    mixer_db = mixer_gain(corner, small)
+    trip_mv, _ = detector_trip(corner)
+    gains = [g + mixer_db for g in tank_db]
+    params = corner.folder / "model.par"
+    write_model_params(params, gains, trip_mv, DETECTOR_TAU_NS, 1e6)
+    return tank_db, best, gains, trip_mv, params
 
 
 def rf_compression(corner, code, large_dbm=-31.5, small_dbm=-60.0):

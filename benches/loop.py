@@ -47,13 +47,7 @@ csout soutl 0 5f
 def main():
     corner = chainlib.Corner()
 
-    tank_db = chainlib.ac_gains(corner)
-    best = measure.best_code(tank_db)
-    small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
-    mixer_db = chainlib.mixer_gain(corner, small)
-    trip_mv, _ = chainlib.detector_trip(corner)
-    params = corner.folder / "model.par"
-    chainlib.write_model_params(params, [g + mixer_db for g in tank_db], trip_mv, chainlib.DETECTOR_TAU_NS, 1e6)
+    tank_db, best, _, _, params = chainlib.linear_model(corner)
     search = chainlib.tone_search(corner, params)
     tone_dbm = search["tone_dbm"]
 

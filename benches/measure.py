@@ -268,3 +268,14 @@ def worst_device(minima):
             raise MeasureError(f"headroom of {name} is not finite")
     name = min(minima, key=lambda device: minima[device][0])
     return name, minima[name]
+
+
+def zero_crossing_db(low, high):
+    """Level in dB where a margin crosses zero, interpolated linearly in dB between two
+    (level_db, margin) points that bracket it, the lower level first."""
+    (x0, y0), (x1, y1) = low, high
+    if not x0 < x1:
+        raise MeasureError(f"levels out of order: {x0} and {x1}")
+    if not y0 <= 0 <= y1 or y0 == y1:
+        raise MeasureError(f"margins {y0} and {y1} do not bracket zero")
+    return x0 - y0 * (x1 - x0) / (y1 - y0)

@@ -11,16 +11,7 @@ from chainlib import MeasureError
 def main():
     corner = chainlib.Corner()
 
-    tank_db = chainlib.ac_gains(corner)
-    best = measure.best_code(tank_db)
-    small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
-    mixer_db = chainlib.mixer_gain(corner, small)
-    trip_mv, _ = chainlib.detector_trip(corner)
-    gains = [g + mixer_db for g in tank_db]
-
-    # AC only, so the model has no limit here
-    params = corner.folder / "model.par"
-    chainlib.write_model_params(params, gains, trip_mv, chainlib.DETECTOR_TAU_NS, 1e6)
+    tank_db, best, gains, trip_mv, params = chainlib.linear_model(corner)
     search = chainlib.tone_search(corner, params)
 
     print("gains_db: " + " ".join(f"{g:.2f}" for g in gains))

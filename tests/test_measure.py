@@ -222,3 +222,19 @@ def test_mean_over_uneven_steps():
     assert measure.mean_over(t, step, 0, 500e-9) == pytest.approx(1.5, rel=0.01)
     with pytest.raises(MeasureError):
         measure.mean_over(t, v, 100e-9, 700e-9)
+
+
+def test_zero_crossing_between_levels():
+    # margin -10 mV at 40 dB and +30 mV at 44 dB cross at 41 dB, not at the midpoint
+    assert measure.zero_crossing_db((40.0, -0.010), (44.0, 0.030)) == pytest.approx(41.0)
+    assert measure.zero_crossing_db((40.0, -0.030), (44.0, 0.010)) == pytest.approx(43.0)
+    assert measure.zero_crossing_db((40.0, 0.0), (44.0, 0.01)) == pytest.approx(40.0)
+
+
+def test_zero_crossing_refuses_no_bracket_or_swapped_levels():
+    with pytest.raises(MeasureError):
+        measure.zero_crossing_db((40.0, 0.01), (44.0, 0.03))
+    with pytest.raises(MeasureError):
+        measure.zero_crossing_db((44.0, -0.01), (40.0, 0.03))
+    with pytest.raises(MeasureError):
+        measure.zero_crossing_db((40.0, 0.03), (44.0, -0.01))

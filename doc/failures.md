@@ -37,3 +37,7 @@ The first run of the loop bench at tt had not finished after 75 minutes. Any XSP
 ## Detector trip taken before the decisions
 
 The chain bench first read the detector margin 100 ns after release. Transients of the detector and comparator alone show that the margin has settled to about 84% of its final value there, so its trip was 0.5 to 0.7 dB below the trip that the logic sees. The logic's majority rests on the middle of its three decisions, so the trip is now read 112.5 ns after release.
+
+## Test tone 4.02 dB over the trip
+
+The first trim bench run at ss_cold with the tank at -15% set the tone 4.016 dB over the trip, against 4 dB at most. The model's detector settled with a 20 ns time constant, so at the decisions it sat slightly under its final value and the first passing level of the 1 dB tone search came a little more than 1 dB over the trip, and 3 dB more ended above 4 dB. The trip taken from the transistors is read at the moment the logic decides, so it already holds the detector's settling. The model's detector now settles at once (1 ns), and the same run gives 3.02 dB.
