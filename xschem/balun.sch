@@ -43,10 +43,10 @@ C {sg13g2_pr/rppd.sym} -300 -250 0 0 {name=RBX w=4u l=9u model=rppd body=VSS spi
 C {lab_pin.sym} -300 -280 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} -300 -220 0 0 {name=l18 lab=X}
 T {bleed, M3 keeps half of M1} -280 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RBY w=4u l=8.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RBY w=4u l=8.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -280 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 900 -220 0 0 {name=l20 lab=Y}
-T {bleed, 4% over RBX so that M3 and M4 run equal} 920 -210 0 0 0.2 0.2 {}
+T {bleed, 3% over RBX so that M3 and M4 run equal} 920 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=CM model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 0 {name=l21 lab=G2}
 C {lab_pin.sym} 300 -70 0 0 {name=l22 lab=X}
@@ -79,10 +79,10 @@ C {lab_pin.sym} -20 250 0 0 {name=l38 lab=IBCG}
 C {lab_pin.sym} 20 280 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 250 0 0 {name=l40 lab=VSS}
 T {1:1 mirror} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 550 0 0 {name=RCG w=2u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 550 0 0 {name=RCG w=2u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 520 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} -300 580 0 0 {name=l42 lab=VCG}
-T {gates 20 mV under VDD} -280 590 0 0 0.2 0.2 {}
+T {gates 10 mV under VDD} -280 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=RB3 w=0.5u l=19.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 520 0 0 {name=l43 lab=VCG}
 C {lab_pin.sym} 0 580 0 0 {name=l44 lab=G3}
@@ -91,7 +91,7 @@ C {sg13g2_pr/rppd.sym} 300 550 0 0 {name=RB4 w=0.5u l=19.2u model=rppd body=VSS 
 C {lab_pin.sym} 300 520 0 0 {name=l45 lab=VCG}
 C {lab_pin.sym} 300 580 0 0 {name=l46 lab=G4}
 T {10k} 320 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=RS2 w=20u l=2.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=RS2 w=20u l=2.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -130 0 0 {name=l47 lab=SM2}
 C {lab_pin.sym} 1200 -70 0 0 {name=l48 lab=VSS}
 T {copy of RS in lna_input} 1220 -60 0 0 0.2 0.2 {}
@@ -99,7 +99,7 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=CS2 model=cap_cmim w=57.7u l=57.7
 C {lab_pin.sym} 1500 -130 0 0 {name=l49 lab=SM2}
 C {lab_pin.sym} 1500 -70 0 0 {name=l50 lab=VSS}
 T {5 pF, copy of CS} 1520 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=RSR2 w=2u l=10.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=RSR2 w=2u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 220 0 0 {name=l51 lab=SR2}
 C {lab_pin.sym} 900 280 0 0 {name=l52 lab=VSS}
 T {copy of RSR} 920 290 0 0 0.2 0.2 {}

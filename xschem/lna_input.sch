@@ -29,15 +29,15 @@ C {lab_pin.sym} 280 100 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 320 130 0 0 {name=l11 lab=SR}
 C {lab_pin.sym} 320 100 0 0 {name=l12 lab=VSS}
 T {one finger of M1} 340 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RS w=20u l=2.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RS w=20u l=2.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l13 lab=SM}
 C {lab_pin.sym} 600 -170 0 0 {name=l14 lab=S}
-T {30 ohm DC degeneration, sets the M1 to M2 current ratio} 620 -160 0 0 0.2 0.2 {}
+T {36 ohm DC degeneration, sets the M1 to M2 current ratio} 620 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CS model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 0 {name=l15 lab=SM}
 C {lab_pin.sym} 900 -170 0 0 {name=l16 lab=S}
 T {5 pF, RS bypass, Ls stays the RF degeneration} 920 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=RSR w=2u l=10.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=RSR w=2u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 70 0 0 {name=l17 lab=SR}
 C {lab_pin.sym} 600 130 0 0 {name=l18 lab=VSS}
 T {48 times RS, as MR is one finger of M1} 620 140 0 0 0.2 0.2 {}
