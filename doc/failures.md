@@ -18,6 +18,10 @@ The first noise bench printed an LNA noise figure of 92 dB at tt. ngspice gives 
 
 Over 30 mismatch samples at tt the balun's amplitude imbalance first reached 3.9 dB (sigma 0.75 dB), although it was 0.36 dB without mismatch. The output currents of M3 and M4 follow their bias currents, which were set by separate one-finger reference diodes for M1 and M2, and the bleed resistors take half of each current, which doubles the relative error in M3 and M4. M1 and M2 are now equal devices on one gate-bias node fed by both diodes, so a diode's error moves both currents alike, and the Y bleed is 12% stronger to even out the nominal imbalance (0.004 dB at tt). The worst sample is now 1.10 dB (sigma 0.27 dB), still over the 1 dB row. What is left is the mismatch of M1 against M2, doubled by the bleeds, and the row stays open.
 
+## Gate-length mismatch of M1 and M2
+
+Over 300 mismatch samples at tt (`signoff sim signoff/rivtoll.toml balun --corner tt -j 2 --samples 300`, commit 2900664) the imbalance still reached 1.33 dB, with 4 samples over 1 dB and a signed sigma of 0.37 dB. Offset runs with the mismatch libraries off (tools/balun_mismatch.py) showed the cause. The PDK draws a gate-length offset of 2 nm sigma for every MOS instance whatever its area, and at L = 0.13 um that draw on M1 or M2 moved the imbalance by 0.23 dB, more than twice a 1-sigma VTH draw (0.10 dB). M1, M2 and their reference diodes now have a DC degeneration of 36 ohm (1.72 kohm for the diodes), bypassed at RF by 5 pF, which divides both terms by about 1.9. The first degenerated version came out 0.38 dB off at every corner with no mismatch, because RBY still made up for the old 4% gap between the currents of M1 and M2, which the degeneration had closed. RBY is now 3% stronger than RBX instead of 12%. The common-gate bias moved from 50 mV to 10 mV under VDD to give M1 and M2 back half of the VDS that the degeneration takes.
+
 ## Cascode stage short of gain
 
 In whole-chain AC runs at tt the first cascode stage gave 3.7 dB from the balun output to the tank against 6 dB planned. Its 0.5 pF input coupling capacitors lost 1.8 dB against the gate capacitance, and the tails ran at 0.85 mA instead of 1 mA because the mirror diode had a different finger width. The coupling capacitors are now 1.35 pF, the degeneration is 94 ohm, and the diode and replica use the tails' finger width. The same runs give 6.2 dB at tt.
