@@ -67,25 +67,34 @@ def balance(positive, negative):
     return imbalance, error
 
 
-def ring_ratio(t, v, start, window):
-    """Ringing left in `window` (start, stop) after a kick, over the first peak after `start`.
+def ring_decay(t, v, kick, window=(2e-9, 3e-9), carrier=5.8e9):
+    """Ringing left `window` after a kick at `kick`, over the first peak, and the effective Q.
 
-    The settled level is taken as the mean of the last window, so a step's offset does not count.
+    Deviations are taken from the mean of the 0.5 ns before the kick. The effective Q is the Q
+    of a resonator at `carrier` that decays from the first peak to what is left in the window,
+    in the time between the two.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.size != v.size or t.size < 4:
         raise MeasureError("time and value vectors are short or of unequal length")
-    late = (t >= window[0]) & (t <= window[1])
-    if not np.any(late) or t[-1] < window[1]:
-        raise MeasureError("the run does not reach the ringing window")
-    settled = np.mean(v[late])
-    after = t >= start
-    first_peak = np.max(np.abs(v[after & (t < window[0])] - settled))
-    if first_peak <= 0:
+    before = (t >= kick - 0.5e-9) & (t < kick)
+    if t[0] > kick - 0.5e-9 or np.count_nonzero(before) < 2 or t[-1] < kick + window[1]:
+        raise MeasureError("the run does not cover the kick and its ringing window")
+    deviation = np.abs(v - np.mean(v[before]))
+
+    early = (t >= kick) & (t < kick + window[0])
+    late = (t >= kick + window[0]) & (t <= kick + window[1])
+    first = int(np.flatnonzero(early)[np.argmax(deviation[early])])
+    left = int(np.flatnonzero(late)[np.argmax(deviation[late])])
+    if deviation[first] <= 0:
         raise MeasureError("no response to the kick")
-    left = np.max(np.abs(v[late] - settled))
-    return left / first_peak
+    ratio = deviation[left] / deviation[first]
+    if ratio >= 1:
+        return ratio, math.inf
+    if ratio <= 0:
+        return ratio, 0.0
+    return ratio, math.pi * carrier * (t[left] - t[first]) / math.log(1 / ratio)
 
 
 def best_code(gains):

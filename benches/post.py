@@ -64,13 +64,13 @@ def balun():
 
 
 def stability():
-    t, (balun_v, tank_v) = measure.read_wrdata(run_folder() / "ring.dat", 2)
-    ratios = [
-        measure.ring_ratio(t, balun_v, 1e-9, (16e-9, 21e-9)),
-        measure.ring_ratio(t, tank_v, 26e-9, (41e-9, 46e-9)),
-    ]
-    print(f"ring_balun = {ratios[0]:.4g}")
-    print(f"ring_tank = {ratios[1]:.4g}")
+    t, columns = measure.read_wrdata(run_folder() / "ring.dat", 3)
+    ratios = []
+    for name, value, kick in zip(("x", "y", "tank"), columns, (1e-9, 6e-9, 11e-9)):
+        ratio, quality = measure.ring_decay(t, value, kick)
+        print(f"ring_{name} = {ratio:.4g}")
+        print(f"q_{name} = {quality:.3g}")
+        ratios.append(ratio)
     print(f"ring_ratio = {measure.worst(ratios):.4g}")
 
 

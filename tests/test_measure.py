@@ -87,24 +87,44 @@ def test_balance_zero_output_fails():
 
 # ringing
 
-def test_ring_ratio_of_damped_sine():
-    t = np.linspace(0, 25e-9, 25001)
-    tau = 5e-9
-    v = np.where(t > 1e-9, np.exp(-(t - 1e-9) / tau) * np.sin(2 * np.pi * 5.8e9 * (t - 1e-9)), 0)
-    ratio = measure.ring_ratio(t, v, 1e-9, (16e-9, 21e-9))
-    assert ratio == pytest.approx(math.exp(-15e-9 / tau), rel=0.1)
+def kicked(t, kick, quality, offset=0.0, frequency=5.8e9):
+    decay = math.pi * frequency / quality
+    after = t - kick
+    return offset + np.where(after > 0, np.exp(-decay * after) * np.sin(2 * np.pi * frequency * after), 0)
 
 
-def test_ring_ratio_ignores_a_settled_offset():
-    t = np.linspace(0, 25e-9, 25001)
-    v = 0.5 + np.where(t > 1e-9, np.exp(-(t - 1e-9) / 1e-9) * np.sin(2 * np.pi * 5.8e9 * t), 0)
-    assert measure.ring_ratio(t, v, 1e-9, (16e-9, 21e-9)) < 1e-3
+def test_ring_decay_of_damped_sines():
+    t = np.linspace(0, 5e-9, 50001)
+    ratio_10, quality_10 = measure.ring_decay(t, kicked(t, 1e-9, 10), 1e-9)
+    assert ratio_10 == pytest.approx(math.exp(-math.pi * 5.8e9 * 2e-9 / 10), rel=0.1)
+    assert ratio_10 == pytest.approx(0.03, abs=0.005)
+    assert quality_10 == pytest.approx(10, rel=0.05)
+    ratio_20, quality_20 = measure.ring_decay(t, kicked(t, 1e-9, 20), 1e-9)
+    assert ratio_20 > 0.1
+    assert quality_20 == pytest.approx(20, rel=0.05)
 
 
-def test_ring_ratio_short_run_fails():
-    t = np.linspace(0, 10e-9, 100)
+def test_ring_decay_ignores_an_offset_and_reads_its_own_kick():
+    t = np.linspace(0, 12e-9, 120001)
+    v = kicked(t, 1e-9, 5, offset=0.5) + kicked(t, 6e-9, 30)
+    ratio_first, quality_first = measure.ring_decay(t, v, 1e-9)
+    ratio_second, quality_second = measure.ring_decay(t, v, 6e-9)
+    assert ratio_first < 1e-3 and quality_first == pytest.approx(5, rel=0.05)
+    assert ratio_second > 0.25 and quality_second == pytest.approx(30, rel=0.05)
+    assert measure.worst([ratio_first, ratio_second]) == ratio_second
+    assert measure.worst([ratio_second, ratio_first]) == ratio_second
+
+
+def test_ring_decay_growing_and_short_runs():
+    t = np.linspace(0, 5e-9, 5001)
+    growing = np.where(t > 1e-9, np.exp((t - 1e-9) / 1e-9) * np.sin(2 * np.pi * 5.8e9 * t), 0)
+    assert measure.ring_decay(t, growing, 1e-9)[1] == math.inf
     with pytest.raises(MeasureError):
-        measure.ring_ratio(t, np.sin(t * 1e9), 1e-9, (15e-9, 20e-9))
+        measure.ring_decay(t, kicked(t, 1e-9, 10), 3e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_decay(t, kicked(t, 1e-9, 10), 0.2e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_decay(t, np.zeros_like(t), 1e-9)
 
 
 # trim figures

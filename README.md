@@ -89,7 +89,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | chain | command | tank gain per code (AC), mixer and detector runs, the datasheet's tone search through the model and rivtoll_trim in Icarus, then two 300 ns transients of the whole chain at the picked code, 3 dB above and 6 dB below the trip |
 | s11 | deck | one-point AC at 5.8 GHz, whole chain, code 8 |
 | power | deck | 600 ns transient, LO running, CLK stopped, mean supply current from 100 to 600 ns |
-| stability | deck | 20 ps current kicks into node X and into the tank, ringing 15 to 20 ns later over the first peak |
+| stability | deck | 20 ps current kicks into X, Y and the tank, 5 ns apart, the ringing left 2 to 3 ns after each kick over its first peak, and the effective Q at 5.8 GHz from that decay. The locked row's description still says 15 to 20 ns, where any tank short of an oscillator has decayed to nothing, so the bench reads the earlier window. A tank with Q of 10 leaves 0.03 there, and only a loaded Q above about 16 passes 0.1 |
 | balun | deck | one-point AC at 5.8 GHz, balun outputs loaded by the cascode stage, code 8, and 30 mismatch samples at tt |
 | noise | deck | .noise at 5.8 GHz to the balun output and to the tank |
 | headroom | deck | 130 ns transient at -31.5 dBm with the LO running, VDS - VDSAT of every signal-path device |
