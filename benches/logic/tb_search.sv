@@ -69,7 +69,7 @@ module tb_search;
     rst_n = 1'b1;
     repeat (3) @(negedge clk);
 
-    // raise the tone in 1 dB steps until a trim finds a window, then 3 dB more
+    // raise the tone in 1 dB steps until a trim finds a window, then 2.5 dB more
     model.tone_dbm = start_dbm;
     trim(word);
     while (!word[12] && model.tone_dbm < stop_dbm) begin
@@ -79,7 +79,8 @@ module tb_search;
     if (!word[12]) $fatal(1, "search: no window up to %0.1f dBm", stop_dbm);
     $display("first_window_dbm = %0.2f", model.tone_dbm);
 
-    model.tone_dbm += 3.0;
+    // the first window comes 0 to 1 dB over the trip, so 2.5 dB puts the tone 2.5 to 3.5 dB over
+    model.tone_dbm += 2.5;
     trim(word);
     $display("tone_dbm = %0.2f", model.tone_dbm);
     $display("valid = %0d", word[12]);
