@@ -39,7 +39,7 @@ The tank is trimmed once, on the tester, with a 5.8 GHz tone at RFIN and the LO 
 4. While the valid bit is 0, raise the tone by 1 dB and repeat from step 2.
 5. At the first valid result, raise the tone by a further 2.5 dB and trim again. This result is the one stored.
 
-The first valid result comes with the tone 0 to 1 dB above the comparator's trip at the best code, so the stored trim is made 2.5 to 3.5 dB above it, 0.5 dB inside the specification's range of 2 to 4 dB at either end. In the trim bench at tt (`signoff sim signoff/rivtoll.toml trim --corner tt`, model with the trim logic on gains from the schematic, commit after db25d66) the stored trim was made at -36.5 dBm, 2.58 to 2.73 dB above the trip with the tank shifted by -15%, 0 and +15%.
+The first valid result comes with the tone 0 to 1 dB above the comparator's trip at the best code, so the stored trim is made 2.5 to 3.5 dB above it, 0.5 dB inside the specification's range of 2 to 4 dB at either end. In the trim bench at tt (`signoff sim signoff/rivtoll.toml trim --corner tt`, model with the trim logic on gains from the schematic, commit 6e66c19) the stored trim was made at -36.5 dBm, 2.58 to 2.73 dB above the trip with the tank shifted by -15%, 0 and +15%.
 
 A trim steps the code from 0 to 15, 15 clock cycles a code. The passing codes form a window, and the code latched is the middle of that window. A window that reaches code 0 is rounded down and one that reaches code 15 is rounded up. With no passing code the code returns to 8 and the valid bit stays 0.
 
