@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lna_input balun cascode_amp cap_bank mixer env_detector comparator bias
 NETLISTS := $(LEAVES:%=build/%.spice) build/rf_core.spice
 
-.PHONY: all netlists test plots clean
+.PHONY: all netlists test plots crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -33,6 +33,14 @@ build/%.spice: xschem/%.sch
 plots: all
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 tools/plots.py
+
+# each block's shortest bench and the chain at the crossings of the ranges, outside CI
+CROSSING_JOBS ?= 8
+CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold_wcs,ff_hot_lv_wcs,ss_hot_bcs,ss_cold_bcs
+CROSSING_RUN := signoff sim benches/crossings.toml s11 balun stability headroom chain --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
+crossings: all
+	$(CROSSING_RUN)
+	python3 tools/crossings.py build/crossings "make crossings ($(CROSSING_RUN))" doc/crossings.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import crossings  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def run_folder(tmp_path, values, table="| Row |\n|---|\n"):
+    (tmp_path / "spec").mkdir(parents=True)
+    (tmp_path / "spec" / "values.csv").write_text(HEADER + values)
+    (tmp_path / "spec" / "table.md").write_text(table)
+    return tmp_path
+
+
+def test_figures_land_under_their_crossing(tmp_path):
+    folder = run_folder(tmp_path, "s11,ff_cold_wcs,-19.5,dB,schematic\ns11,ss_cold_hv,-21.0,dB,schematic\n")
+    text = crossings.page(folder, "make crossings", "abc123")
+    line = next(row for row in text.splitlines() if row.startswith("| s11 "))
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[2 + crossings.CORNERS.index("ss_cold_hv")] == "-21.0"
+    assert cells[2 + crossings.CORNERS.index("ff_cold_wcs")] == "-19.5"
+    assert cells[2 + crossings.CORNERS.index("ff_hot_lv")] == crossings.NOT_MEASURED
+    assert "abc123" in text and "schematic netlists" in text
+
+
+def test_missing_or_garbled_runs_fail(tmp_path):
+    with pytest.raises(crossings.TableError):
+        crossings.page(tmp_path, "make crossings", "abc123")
+    folder = run_folder(tmp_path, "s11,ff_cold_wcs,n/a,dB,schematic\n")
+    with pytest.raises(crossings.TableError):
+        crossings.page(folder, "make crossings", "abc123")
+
+
+def test_a_ci_corner_or_an_empty_run_fails(tmp_path):
+    with pytest.raises(crossings.TableError):
+        crossings.page(run_folder(tmp_path / "a", "s11,tt,-20,dB,schematic\n"), "make crossings", "abc123")
+    with pytest.raises(crossings.TableError):
+        crossings.page(run_folder(tmp_path / "b", ""), "make crossings", "abc123")
+    (tmp_path / "c").mkdir()
+    (tmp_path / "c" / "spec").mkdir()
+    (tmp_path / "c" / "spec" / "values.csv").write_text(HEADER + "s11,ss_cold_hv,-20,dB,schematic\n")
+    with pytest.raises(crossings.TableError):
+        crossings.page(tmp_path / "c", "make crossings", "abc123")
