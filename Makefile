@@ -39,8 +39,8 @@ CROSSING_JOBS ?= 8
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold_wcs,ff_hot_lv_wcs,ss_hot_bcs,ss_cold_bcs
 CROSSING_RUN := signoff sim benches/crossings.toml s11 balun stability headroom chain --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 crossings: all
-	$(CROSSING_RUN)
-	python3 tools/crossings.py build/crossings "make crossings ($(CROSSING_RUN))" doc/crossings.md
+	status=0; $(CROSSING_RUN) || status=$$?; \
+	python3 tools/crossings.py build/crossings "$(CROSSING_RUN)" $$status doc/crossings.md && exit $$status
 
 clean:
 	rm -rf build

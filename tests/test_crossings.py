@@ -19,13 +19,13 @@ def run_folder(tmp_path, values, table="| Row |\n|---|\n"):
 
 def test_figures_land_under_their_crossing(tmp_path):
     folder = run_folder(tmp_path, "s11,ff_cold_wcs,-19.5,dB,schematic\ns11,ss_cold_hv,-21.0,dB,schematic\n")
-    text = crossings.page(folder, "make crossings", "abc123")
+    text = crossings.page(folder, "make crossings", "abc123", 1)
     line = next(row for row in text.splitlines() if row.startswith("| s11 "))
     cells = [cell.strip() for cell in line.strip("|").split("|")]
     assert cells[2 + crossings.CORNERS.index("ss_cold_hv")] == "-21.0"
     assert cells[2 + crossings.CORNERS.index("ff_cold_wcs")] == "-19.5"
     assert cells[2 + crossings.CORNERS.index("ff_hot_lv")] == crossings.NOT_MEASURED
-    assert "abc123" in text and "schematic netlists" in text
+    assert "abc123" in text and "schematic netlists" in text and "exited with 1 because" in text
 
 
 def test_missing_or_garbled_runs_fail(tmp_path):
