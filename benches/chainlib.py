@@ -28,7 +28,10 @@ class Corner:
             self.folder = Path(environ["SIGNOFF_DIR"])
         except KeyError as error:
             raise MeasureError(f"{error.args[0]} is not set") from error
-        self.shift = float(environ.get("SIGNOFF_TANK_SHIFT", "0"))
+        try:
+            self.shift = float(environ.get("SIGNOFF_TANK_SHIFT", "0"))
+        except ValueError as error:
+            raise MeasureError(f"tank shift: {error}") from error
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"{path} missing")
@@ -269,19 +272,24 @@ def linear_model(corner):
     return tank_db, best, gains, trip_mv, params
 
 
+def rf_deck(corner, code, dbm):
+    avail = measure.available_voltage(dbm)
+    return chain_deck(
+        corner, f"rf part at {dbm} dBm",
+        {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 0, "code": code},
+        project_file("benches/code_drive.spice") + "\nvdrst drst 0 0\n" + clock_driver(False)
+        + shift_element(corner),
+        "option method=gear reltol=1e-4\nsave v(xfe.tp) v(xfe.tn)\ntran 1p 8n 0 2p\n"
+        "let tank = v(xfe.tp) - v(xfe.tn)\nwrdata rf.dat tank",
+    )
+
+
 def rf_compression(corner, code, large_dbm=-31.5, small_dbm=-60.0):
     """Gain drop to the tank at a large tone against a small one, whole chain, LO off."""
     gains = []
     for dbm in (small_dbm, large_dbm):
         avail = measure.available_voltage(dbm)
-        deck = chain_deck(
-            corner, f"rf part at {dbm} dBm",
-            {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 0, "code": code},
-            project_file("benches/code_drive.spice") + "\nvdrst drst 0 0\n" + clock_driver(False),
-            "option method=gear reltol=1e-4\nsave v(xfe.tp) v(xfe.tn)\ntran 1p 8n 0 2p\n"
-            "let tank = v(xfe.tp) - v(xfe.tn)\nwrdata rf.dat tank",
-        )
-        run_ngspice(corner, f"rf_{abs(dbm):g}", deck)
+        run_ngspice(corner, f"rf_{abs(dbm):g}", rf_deck(corner, code, dbm))
         t, (tank,) = measure.read_wrdata(corner.folder / "rf.dat", 1)
         peak, _ = measure.tone(t, tank, F_RF, 5e-9, 17)
         gains.append(measure.db20(peak / avail))
@@ -296,20 +304,23 @@ def limit_for(compression_db, linear_mv):
     return linear_mv / math.sqrt(1 / ratio ** 2 - 1)
 
 
-def chain_transient(corner, code, tone_dbm, name, stop_ns=300, release_ns=60):
-    """Whole chain on transistors at one code and tone, detector released at `release_ns`."""
-    avail = measure.available_voltage(tone_dbm)
-    deck = chain_deck(
-        corner, f"chain at code {code}, {tone_dbm:.2f} dBm",
+def chain_transient_deck(corner, code, avail, name, stop_ns, release_ns):
+    return chain_deck(
+        corner, f"chain at code {code}, {avail:.4e} V available",
         {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 1, "code": code},
         project_file("benches/code_drive.spice")
         + f"\nvdrst drsts 0 pulse({{vdd}} 0 {release_ns}n 50p 50p 1 2)\nrdrst drsts drst 1k\n"
-        + clock_driver(True),
+        + clock_driver(True) + shift_element(corner),
         # a loose reltol with a tight trtol keeps the IF within 0.2 dB of reltol=1e-4 in fewer steps
         f"option method=gear reltol=1e-3 trtol=1\nsave v(ifp) v(ifn) v(cmp) v(clk)\ntran 5p {stop_ns}n 0 8p\n"
         f"let vif = v(ifp) - v(ifn)\nwrdata {name}.dat vif v(cmp)",
     )
-    run_ngspice(corner, name, deck)
+
+
+def chain_transient(corner, code, tone_dbm, name, stop_ns=300, release_ns=60):
+    """Whole chain on transistors at one code and tone, detector released at `release_ns`."""
+    avail = measure.available_voltage(tone_dbm)
+    run_ngspice(corner, name, chain_transient_deck(corner, code, avail, name, stop_ns, release_ns))
     t, (vif, cmp) = measure.read_wrdata(corner.folder / f"{name}.dat", 2)
     return t, vif, cmp, avail
 

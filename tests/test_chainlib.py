@@ -1,0 +1,75 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import chainlib  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# 1 / ((2 pi 5.8 GHz)^2 * 2 * 1.46 nH)
+RESONATING_F = 2.5787e-13
+
+
+def environ_with(tmp_path, shift=None):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* models\n")
+    netlist.write_text("* cells\n")
+    environ = {
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_DIR": str(tmp_path / "run"),
+    }
+    if shift is not None:
+        environ["SIGNOFF_TANK_SHIFT"] = shift
+    return environ
+
+
+def corner_with(tmp_path, shift=None):
+    return chainlib.Corner(environ_with(tmp_path, shift))
+
+
+def shift_farads(deck):
+    values = re.findall(r"^cshift xfe\.tp xfe\.tn (\S+)$", deck, re.MULTILINE)
+    assert len(values) <= 1
+    return float(values[0]) if values else None
+
+
+def transient_decks(corner):
+    return [
+        chainlib.chain_transient_deck(corner, 7, 8.4e-3, "chain_above", 300, 60),
+        chainlib.rf_deck(corner, 7, -31.5),
+    ]
+
+
+def test_resonating_capacitance_of_the_tank_coils():
+    assert chainlib.resonating_capacitance() == pytest.approx(RESONATING_F, rel=1e-3)
+
+
+@pytest.mark.parametrize("shift", ["-0.15", "0.15"])
+def test_transients_carry_the_tank_shift_with_its_sign(tmp_path, shift):
+    corner = corner_with(tmp_path, shift)
+    for deck in transient_decks(corner):
+        assert shift_farads(deck) == pytest.approx(float(shift) * RESONATING_F, rel=1e-3)
+
+
+def test_transients_without_shift_have_no_shift_element(tmp_path):
+    for shift in (None, "0"):
+        corner = corner_with(tmp_path, shift)
+        for deck in transient_decks(corner):
+            assert shift_farads(deck) is None
+
+
+def test_garbled_shift_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        corner_with(tmp_path, "minus15%")
+
+
+def test_missing_header_fails(tmp_path):
+    environ = environ_with(tmp_path)
+    (tmp_path / "header.spice").unlink()
+    with pytest.raises(MeasureError):
+        chainlib.Corner(environ)
