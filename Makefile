@@ -4,15 +4,28 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lna_input balun cascode_amp cap_bank mixer env_detector comparator bias
 NETLISTS := $(LEAVES:%=build/%.spice) build/rf_core.spice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists test plots clean
-all: netlists
+.PHONY: all netlists layout test plots clean
+all: netlists layout
 
 netlists: $(NETLISTS)
 
 # the drawn core with its two leaves, as signoff simulates it
 build/rf_core.spice: spice/rf_core.spice build/lna_input.spice build/balun.spice
 	cat $^ > $@
+
+# drawn core: Magic in batch, then the resistor marks that Magic leaves out
+layout: build/layout/rf_core.gds
+
+build/layout/rf_core.gds: layout/rf_core.tcl layout/mark_resistors.py
+	@mkdir -p build/layout
+	@# the generators draw over any cell already on disk, so start from an empty folder
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rf_core.tcl > magic.log 2>&1 < /dev/null
+	@! grep -q 'Error' build/layout/magic.log || { grep 'Error' build/layout/magic.log; rm -f $@; exit 1; }
+	$(KLAYOUT_PYTHON) layout/mark_resistors.py $@
 
 # sign-off of every configuration, then the measurement tests
 test: all
