@@ -110,10 +110,10 @@ proc mos {inst x y w nf even gate odd side} {
     set bar_y [expr {min(0.5, $w / 2.0 - 0.3)}]
 
     # strip straps on Metal2
-    rect metal2 [expr {$x + $left + $pitch}] [expr {$y + $bar_y - 0.3}] \
-        [expr {$x + $right - $pitch}] [expr {$y + $bar_y + 0.3}]
-    rect metal2 [expr {$x + $left + $pitch}] [expr {$y - $bar_y - 0.3}] \
-        [expr {$x + $right - $pitch}] [expr {$y - $bar_y + 0.3}]
+    set bar_left [expr {$x + $left + $pitch - 0.2}]
+    set bar_right [expr {$x + $right - $pitch + 0.2}]
+    rect metal2 $bar_left [expr {$y + $bar_y - 0.3}] $bar_right [expr {$y + $bar_y + 0.3}]
+    rect metal2 $bar_left [expr {$y - $bar_y - 0.3}] $bar_right [expr {$y - $bar_y + 0.3}]
     for {set strip 0} {$strip <= $nf} {incr strip} {
         set strip_x [expr {$x + ($strip - $nf / 2.0) * $pitch}]
         set strap_y [expr {$strip % 2 == 0 ? $bar_y : -$bar_y}]
@@ -132,38 +132,55 @@ proc mos {inst x y w nf even gate odd side} {
 
     set gate_x [expr {$x + ($side < 0 ? 0.5 - $nf / 2.0 : $nf / 2.0 - 0.5) * $pitch}]
     set jog_x [expr {$x + ($side < 0 ? $right + 0.8 : $left - 0.8)}]
+    # the generator's gate pads are 0.16 um high, under Via1's enclosure and, alone, under Metal1's area
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$y + $gate_y - 0.105}] [expr {$gate_x + 0.15}] [expr {$y + $gate_y + 0.105}]
+    if {$nf == 1} {
+        rect metal1 [expr {$x - 0.3}] [expr {$y + $gate_y - 0.105}] [expr {$x + 0.3}] [expr {$y + $gate_y + 0.105}]
+        rect metal1 [expr {$x - 0.3}] [expr {$y - $gate_y - 0.105}] [expr {$x + 0.3}] [expr {$y - $gate_y + 0.105}]
+    }
     stack $gate_x [expr {$y + $gate_y}] 1 2
-    rect metal2 $gate_x [expr {$y + $gate_y - 0.2}] $jog_x [expr {$y + $gate_y + 0.2}]
+    rect metal2 [expr {$gate_x + $side * 0.15}] [expr {$y + $gate_y - 0.2}] \
+        [expr {$jog_x - $side * 0.15}] [expr {$y + $gate_y + 0.2}]
     stack $jog_x [expr {$y + $gate_y}] 2 3
     drop $gate $jog_x [expr {$y + $gate_y}]
 
-    set ring_x [expr {$x + ($side < 0 ? $left : $right)}]
-    stack $ring_x [expr {$y + $bottom}] 1 3
-    drop VSS $ring_x [expr {$y + $bottom}]
+    ring_tap $x $y $left $right $bottom $side
+}
+
+# substrate ring to VSS: the ring's Metal1 is too narrow for Via1, so the via sits on a pad at its corner
+proc ring_tap {x y left right bottom side} {
+    set tap_x [expr {$x + ($side < 0 ? $left - 0.12 : $right + 0.12)}]
+    set tap_y [expr {$y + $bottom - 0.12}]
+    square metal1 $tap_x $tap_y 0.4
+    stack $tap_x $tap_y 1 3
+    drop VSS $tap_x $tap_y
 }
 
 # rppd: R1 on top, R2 at the bottom
 proc res {inst x y w l top bottom_net side} {
     set cell dev_[string tolower $inst]
-    device rppd $cell [list w $w l $l bar 0]
+    device rppd $cell [list w $w l $l bar 0 vias 0]
     place $cell $inst $x $y
     set pins [cell_pins $cell]
     lassign [dict get $pins bbox] left bottom right top_edge
     set r1_y [lindex [lindex [dict get $pins R1] 0] 1]
     set r2_y [lindex [lindex [dict get $pins R2] 0] 1]
 
+    # the generator's contact pads are too small for Via1 without its own via
+    foreach head_y [list $r1_y $r2_y] {
+        rect metal1 [expr {$x - 0.2}] [expr {$y + $head_y - 0.15}] [expr {$x + 0.2}] [expr {$y + $head_y + 0.15}]
+    }
     stack $x [expr {$y + $r2_y}] 1 3
     drop $bottom_net $x [expr {$y + $r2_y}]
 
     set jog_x [expr {$x + ($side < 0 ? $right + 0.8 : $left - 0.8)}]
     stack $x [expr {$y + $r1_y}] 1 2
-    rect metal2 $x [expr {$y + $r1_y - 0.2}] $jog_x [expr {$y + $r1_y + 0.2}]
+    rect metal2 [expr {$x + $side * 0.15}] [expr {$y + $r1_y - 0.2}] \
+        [expr {$jog_x - $side * 0.15}] [expr {$y + $r1_y + 0.2}]
     stack $jog_x [expr {$y + $r1_y}] 2 3
     drop $top $jog_x [expr {$y + $r1_y}]
 
-    set ring_x [expr {$x + ($side < 0 ? $left : $right)}]
-    stack $ring_x [expr {$y + $bottom}] 1 3
-    drop VSS $ring_x [expr {$y + $bottom}]
+    ring_tap $x $y $left $right $bottom $side
 }
 
 # cap_cmim: top plate on TopMetal1, bottom plate on Metal5, both led up to Metal3
@@ -276,7 +293,9 @@ foreach net $track_nets {
         lassign $tap tap_net x y
         if {$tap_net ne $net} continue
         lappend xs $x
-        rect metal3 [expr {$x - $drop_width / 2.0}] $y [expr {$x + $drop_width / 2.0}] $track_y
+        set overrun [expr {$y > $track_y ? 0.15 : -0.15}]
+        rect metal3 [expr {$x - $drop_width / 2.0}] [expr {$y + $overrun}] \
+            [expr {$x + $drop_width / 2.0}] [expr {$track_y - $overrun}]
         square via3 $x $track_y 0.2
     }
     set low [expr {min(-150.0, [tcl::mathfunc::min {*}$xs]) - 1.0}]
