@@ -10,7 +10,7 @@
 
 set pitch 0.51
 set drop_width 0.28
-set track_pitch 2.4
+set track_pitch 1.8
 set gap 3.6
 
 # device cells
@@ -52,6 +52,11 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# narrow enough for two stacks on neighbouring strips, long enough for the minimum area
+proc pad {layer x y} {
+    rect $layer [expr {$x - 0.14}] [expr {$y - 0.26}] [expr {$x + 0.14}] [expr {$y + 0.26}]
+}
+
 # via stack from metal $low to metal $high; pads on the metals between, none on the ends
 set via_layers {via1 via2 via3 via4 via5}
 proc stack {x y low high} {
@@ -63,8 +68,8 @@ proc stack {x y low high} {
             square metal6 $x $y 2.0
             square via5 $x $y 0.9
         } else {
-            if {$level > $low} {square metal$level $x $y 0.4}
-            if {$level + 1 < $high} {square metal[expr {$level + 1}] $x $y 0.4}
+            if {$level > $low} {pad metal$level $x $y}
+            if {$level + 1 < $high} {pad metal[expr {$level + 1}] $x $y}
             square $via $x $y 0.2
         }
     }
@@ -74,33 +79,35 @@ proc stack {x y low high} {
 set drops {}
 set taps {}
 proc drop {net x y} {
-    global taps
-    lappend taps [list $net $x $y]
+    global taps drop_metal
+    lappend taps [list $net $x $y $drop_metal]
 }
 
 proc check_drops {} {
     global taps tracks drop_width
     set spans {}
     foreach tap $taps {
-        lassign $tap net x y
-        lappend spans [list $net $x [expr {min($y, [dict get $tracks $net])}] \
+        lassign $tap net x y metal
+        lappend spans [list $net$metal $x [expr {min($y, [dict get $tracks $net])}] \
             [expr {max($y, [dict get $tracks $net])}]]
     }
+    set collisions {}
     foreach a $spans {
         foreach b $spans {
             lassign $a net_a xa low_a high_a
             lassign $b net_b xb low_b high_b
-            if {$net_a eq $net_b} continue
+            if {$net_a eq $net_b || $xa > $xb || [string index $net_a end] ne [string index $net_b end]} continue
             if {abs($xa - $xb) < $drop_width + 0.22 && $low_a < $high_b + 0.5 && $low_b < $high_a + 0.5} {
-                error "drops of $net_a and $net_b collide at x = $xa and $xb"
+                lappend collisions "$net_a and $net_b at x = $xa and $xb"
             }
         }
     }
+    if {[llength $collisions]} {error "drops collide: [join $collisions {; }]"}
 }
 
 # MOS: even diffusion strips to net $even, odd strips to $odd, generator cell centred on (x, y)
 proc mos {inst x y w nf even gate odd side} {
-    global pitch
+    global pitch drop_metal
     set cell dev_[string tolower $inst]
     device sg13_lv_nmos $cell [list w $w l 0.13 nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
     place $cell $inst $x $y
@@ -125,9 +132,9 @@ proc mos {inst x y w nf even gate odd side} {
     set odd_strip [expr {$nf == 1 ? 1 : ($side < 0 ? $nf - 1 : 1)}]
     set even_x [expr {$x + ($even_strip - $nf / 2.0) * $pitch}]
     set odd_x [expr {$x + ($odd_strip - $nf / 2.0) * $pitch}]
-    stack $even_x [expr {$y + $bar_y}] 2 3
+    stack $even_x [expr {$y + $bar_y}] 2 $drop_metal
     drop $even $even_x [expr {$y + $bar_y}]
-    stack $odd_x [expr {$y - $bar_y}] 2 3
+    stack $odd_x [expr {$y - $bar_y}] 2 $drop_metal
     drop $odd $odd_x [expr {$y - $bar_y}]
 
     set gate_x [expr {$x + ($side < 0 ? 0.5 - $nf / 2.0 : $nf / 2.0 - 0.5) * $pitch}]
@@ -141,7 +148,7 @@ proc mos {inst x y w nf even gate odd side} {
     stack $gate_x [expr {$y + $gate_y}] 1 2
     rect metal2 [expr {$gate_x + $side * 0.15}] [expr {$y + $gate_y - 0.2}] \
         [expr {$jog_x - $side * 0.15}] [expr {$y + $gate_y + 0.2}]
-    stack $jog_x [expr {$y + $gate_y}] 2 3
+    stack $jog_x [expr {$y + $gate_y}] 2 $drop_metal
     drop $gate $jog_x [expr {$y + $gate_y}]
 
     ring_tap $x $y $left $right $bottom $side
@@ -149,15 +156,17 @@ proc mos {inst x y w nf even gate odd side} {
 
 # substrate ring to VSS: the ring's Metal1 is too narrow for Via1, so the via sits on a pad at its corner
 proc ring_tap {x y left right bottom side} {
+    global drop_metal
     set tap_x [expr {$x + ($side < 0 ? $left - 0.12 : $right + 0.12)}]
     set tap_y [expr {$y + $bottom - 0.12}]
     square metal1 $tap_x $tap_y 0.4
-    stack $tap_x $tap_y 1 3
+    stack $tap_x $tap_y 1 $drop_metal
     drop VSS $tap_x $tap_y
 }
 
 # rppd: R1 on top, R2 at the bottom
 proc res {inst x y w l top bottom_net side} {
+    global drop_metal
     set cell dev_[string tolower $inst]
     device rppd $cell [list w $w l $l bar 0 vias 0]
     place $cell $inst $x $y
@@ -170,14 +179,14 @@ proc res {inst x y w l top bottom_net side} {
     foreach head_y [list $r1_y $r2_y] {
         rect metal1 [expr {$x - 0.2}] [expr {$y + $head_y - 0.15}] [expr {$x + 0.2}] [expr {$y + $head_y + 0.15}]
     }
-    stack $x [expr {$y + $r2_y}] 1 3
+    stack $x [expr {$y + $r2_y}] 1 $drop_metal
     drop $bottom_net $x [expr {$y + $r2_y}]
 
     set jog_x [expr {$x + ($side < 0 ? $right + 0.8 : $left - 0.8)}]
     stack $x [expr {$y + $r1_y}] 1 2
     rect metal2 [expr {$x + $side * 0.15}] [expr {$y + $r1_y - 0.2}] \
         [expr {$jog_x - $side * 0.15}] [expr {$y + $r1_y + 0.2}]
-    stack $jog_x [expr {$y + $r1_y}] 2 3
+    stack $jog_x [expr {$y + $r1_y}] 2 $drop_metal
     drop $top $jog_x [expr {$y + $r1_y}]
 
     ring_tap $x $y $left $right $bottom $side
@@ -185,6 +194,8 @@ proc res {inst x y w l top bottom_net side} {
 
 # cap_cmim: top plate on TopMetal1, bottom plate on Metal5, both led up to Metal3
 proc cap {inst x y size top_net bottom_net top_offset bottom_offset} {
+    global drop_metal
+    set drop_metal 3
     set cell dev_[string tolower $inst]
     device cap_cmim $cell [list w $size l $size]
     place $cell $inst $x $y
@@ -210,22 +221,26 @@ proc place {cell inst x y} {
 
 load rf_core -force
 
-# row above the channel, pairs placed outward from the axis: {left right cell args}
-set row_base 2.0
-set pairs {
-    {RL1 RL2 res {10 2.6} {VDD OUTN} {VDD OUTP}}
-    {RBX RBY res {4 9 4 8.7} {VDD X} {VDD Y}}
-    {DL DR res {4 9} {VSS VSS} {VSS VSS}}
-    {M4A M4B mos {5 4} {Y G4 OUTP} {Y G4 OUTP}}
-    {M3A M3B mos {5 4} {X G3 OUTN} {X G3 OUTN}}
-    {RB3 RB4 res {0.5 19.2} {VCG G3} {VCG G4}}
-    {MB1 MB2 mos {2 1} {VSS IBCG IBCG} {VSS IBCG VCG}}
-    {M2A M2B mos {2.5 24} {SM2 G2 Y} {SM2 G2 Y}}
-    {M1A M1B mos {2.5 24} {SM G1 X} {SM G1 X}}
-    {RB RB2 res {0.5 38.5 0.5 19.2} {IBN G1} {IBN G2}}
-    {MR MR2 mos {2.5 1} {SR IBN IBN} {SR2 IBN IBN}}
-    {RSR RSR2 res {2 13} {SR VSS} {SR2 VSS}}
-    {RS RS2 res {20 2.5} {SM S} {SM2 VSS}}
+# rows above the channel, pairs placed outward from the axis: {left right kind size left_nets right_nets}
+set rows {
+    {
+        {M2A M2B mos {2.5 24} {SM2 G2 Y} {SM2 G2 Y}}
+        {M1A M1B mos {2.5 24} {SM G1 X} {SM G1 X}}
+        {RB RB2 res {0.5 38.5 0.5 19.2} {IBN G1} {IBN G2}}
+        {MR MR2 mos {2.5 1} {SR IBN IBN} {SR2 IBN IBN}}
+        {RS RS2 res {20 2.5} {SM S} {SM2 VSS}}
+        {RSR RSR2 res {2 13} {SR VSS} {SR2 VSS}}
+    }
+    {
+        {RL1 RL2 res {10 2.6} {VDD OUTN} {VDD OUTP}}
+        {RBX RBY res {4 9 4 8.7} {VDD X} {VDD Y}}
+        {DL DR res {4 9} {VSS VSS} {VSS VSS}}
+        {M4A M4B mos {5 4} {Y G4 OUTP} {Y G4 OUTP}}
+        {M3A M3B mos {5 4} {X G3 OUTN} {X G3 OUTN}}
+        {MB1 MB2 mos {2 1} {VSS IBCG IBCG} {VSS IBCG VCG}}
+        {RCG DC res {2 1} {VDD VCG} {VSS VSS}}
+        {RB3 RB4 res {0.5 19.2} {VCG G3} {VCG G4}}
+    }
 }
 
 proc outline {kind size} {
@@ -238,45 +253,54 @@ proc outline {kind size} {
     return [list [expr {$w / 2.0 + 0.76}] [expr {$l / 2.0 + 1.19}]]
 }
 
-set reach 0.0
-foreach pair $pairs {
-    lassign $pair left_inst right_inst kind size left_nets right_nets
-    set left_size [lrange $size 0 1]
-    set right_size [expr {[llength $size] > 2 ? [lrange $size 2 3] : $left_size}]
-    set half [expr {max([lindex [outline $kind $left_size] 0], [lindex [outline $kind $right_size] 0])}]
-    set x [expr {$reach + $gap / 2.0 + $half}]
-    set reach [expr {$x + $half + $gap / 2.0}]
-    foreach inst [list $left_inst $right_inst] side {-1 1} nets [list $left_nets $right_nets] \
-        one_size [list $left_size $right_size] {
-        set y [expr {$row_base + [lindex [outline $kind $one_size] 1]}]
-        if {$kind eq "mos"} {
-            mos $inst [expr {$side * $x}] $y {*}$one_size {*}$nets $side
-        } else {
-            res $inst [expr {$side * $x}] $y {*}$one_size {*}$nets $side
+# the upper row drops on Metal5 over the lower row's Metal3 drops
+set row_metals {3 5}
+set row_offsets {0.0 0.0}
+set row_base 2.0
+foreach row $rows offset $row_offsets drop_metal $row_metals {
+    set reach $offset
+    set row_top $row_base
+    foreach pair $row {
+        lassign $pair left_inst right_inst kind size left_nets right_nets
+        set left_size [lrange $size 0 1]
+        set right_size [expr {[llength $size] > 2 ? [lrange $size 2 3] : $left_size}]
+        set half [expr {max([lindex [outline $kind $left_size] 0], [lindex [outline $kind $right_size] 0])}]
+        set x [expr {$reach + $gap / 2.0 + $half}]
+        set reach [expr {$x + $half + $gap / 2.0}]
+        foreach inst [list $left_inst $right_inst] side {-1 1} nets [list $left_nets $right_nets] \
+            one_size [list $left_size $right_size] {
+            set height [lindex [outline $kind $one_size] 1]
+            set row_top [expr {max($row_top, $row_base + 2 * $height)}]
+            if {$kind eq "mos"} {
+                mos $inst [expr {$side * $x}] [expr {$row_base + $height}] {*}$one_size {*}$nets $side
+            } else {
+                res $inst [expr {$side * $x}] [expr {$row_base + $height}] {*}$one_size {*}$nets $side
+            }
         }
     }
+    set row_base [expr {$row_top + $gap}]
 }
-set half [lindex [outline res {2 1}] 0]
-res RCG [expr {$reach + $gap / 2.0 + $half}] [expr {$row_base + [lindex [outline res {2 1}] 1]}] 2 1 VDD VCG 1
 
 # capacitor band below the channel: {inst x size top bottom top_offset bottom_offset}
-set track_nets {VSS VDD OUTN OUTP X Y G3 G4 VCG IBCG G2 G1 SM SM2 SR SR2 IBN S RFG}
+set track_nets {G1 SM X Y SM2 G2 OUTN OUTP G3 G4 VCG IBCG VSS VDD IBN SR SR2 S RFG}
 set channel_bottom [expr {-[llength $track_nets] * $track_pitch - 1.0}]
 set band_top [expr {$channel_bottom - 6.0}]
 set capacitors {
-    {CC1 -28 48.3 G3 Y -6 6}
-    {CC2 28 48.3 G4 X 6 -6}
-    {CS -86 57.7 SM S -6 6}
-    {CS2 86 57.7 SM2 VSS 6 -6}
-    {CB -139 36.5 G1 RFG -6 6}
-    {CM 144 44.7 G2 X 6 -6}
+    {CB -21 36.5 G1 RFG 10 -10}
+    {CM 25 44.7 G2 X -12 -6}
+    {CC1 -77 48.3 G3 Y 18 12}
+    {CC2 77 48.3 G4 X -18 -12}
+    {CS -135 57.7 SM S 26 20}
+    {CS2 135 57.7 SM2 VSS -26 -20}
 }
 foreach capacitor $capacitors {
     lassign $capacitor inst x size top bottom top_offset bottom_offset
     cap $inst $x [expr {$band_top - $size / 2.0 - 0.6}] $size $top $bottom $top_offset $bottom_offset
 }
 
-# channel: one Metal4 track per net
+# channel: one Metal4 track per net, ports run on to the left edge
+set port_nets {RFG S OUTP OUTN IBN IBCG VDD VSS}
+set left_edge [expr {[tcl::mathfunc::min {*}[lmap tap $taps {lindex $tap 1}]] - 2.0}]
 set tracks {}
 set index 0
 foreach net $track_nets {
@@ -287,27 +311,29 @@ check_drops
 
 foreach net $track_nets {
     set track_y [dict get $tracks $net]
-    set width [expr {$net in {VDD VSS} ? 1.6 : 0.8}]
+    set width [expr {$net in {VDD VSS} ? 1.2 : 0.5}]
     set xs {}
     foreach tap $taps {
-        lassign $tap tap_net x y
+        lassign $tap tap_net x y metal
         if {$tap_net ne $net} continue
         lappend xs $x
         set overrun [expr {$y > $track_y ? 0.15 : -0.15}]
-        rect metal3 [expr {$x - $drop_width / 2.0}] [expr {$y + $overrun}] \
+        rect metal$metal [expr {$x - $drop_width / 2.0}] [expr {$y + $overrun}] \
             [expr {$x + $drop_width / 2.0}] [expr {$track_y - $overrun}]
-        square via3 $x $track_y 0.2
+        square [expr {$metal == 3 ? "via3" : "via4"}] $x $track_y 0.2
     }
-    set low [expr {min(-150.0, [tcl::mathfunc::min {*}$xs]) - 1.0}]
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+    if {$net in $port_nets} {set low $left_edge}
     set high [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
     rect metal4 $low [expr {$track_y - $width / 2.0}] $high [expr {$track_y + $width / 2.0}]
 }
 
 # ports on their tracks at the left end
 set port_index 1
-foreach net {RFG S OUTP OUTN IBN IBCG VDD VSS} {
+foreach net $port_nets {
     set track_y [dict get $tracks $net]
-    box values -150.5um [format %.3fum $track_y] -150.5um [format %.3fum $track_y]
+    set label_x [format %.3fum [expr {$left_edge + 0.5}]]
+    box values $label_x [format %.3fum $track_y] $label_x [format %.3fum $track_y]
     label $net c metal4
     port make $port_index
     incr port_index
