@@ -128,8 +128,10 @@ proc mos {inst x y w nf even gate odd side} {
     }
 
     # drops, mirrored on the right of the axis
-    set even_strip [expr {$nf == 1 ? 0 : ($side < 0 ? 2 : $nf - 2)}]
-    set odd_strip [expr {$nf == 1 ? 1 : ($side < 0 ? $nf - 1 : 1)}]
+    # the two drops sit at opposite ends of the device, because side by side they add tens of fF of
+    # drain-source coupling
+    set even_strip [expr {$nf == 1 || $side < 0 ? 0 : $nf}]
+    set odd_strip [expr {$nf == 1 || $side < 0 ? $nf - ($nf > 1) : 1}]
     set even_x [expr {$x + ($even_strip - $nf / 2.0) * $pitch}]
     set odd_x [expr {$x + ($odd_strip - $nf / 2.0) * $pitch}]
     stack $even_x [expr {$y + $bar_y}] 2 $drop_metal

@@ -1,0 +1,76 @@
+"""Headroom bench on the schematic or the extracted core: runs headroom.sp and measures it with post.py.
+
+Extraction renumbers the core's devices and splits them into fingers, so the deck's probes on
+M1 to M4 are pointed at one finger of each, found by its nets, and the results are written back
+under the schematic's names.
+"""
+
+import os
+import re
+import sys
+
+import chainlib
+import measure
+import post
+
+# schematic device: (drain, gate, source) in the flattened core
+CORE_DEVICES = {
+    "xlna.xm1": ("x", "xlna_g1", "xlna_sm"),
+    "xbalun.xm2": ("xbalun_y", "xbalun_g2", "xbalun_sm2"),
+    "xbalun.xm3": ("outn", "xbalun_g3", "x"),
+    "xbalun.xm4": ("outp", "xbalun_g4", "xbalun_y"),
+}
+
+
+def core_lines(netlist_text):
+    """Device lines of the rf_core subcircuit, lower case."""
+    match = re.search(r"^\.subckt\s+rf_core\b.*?^\.ends", netlist_text, re.I | re.M | re.S)
+    if not match:
+        raise measure.MeasureError("no rf_core subcircuit in the netlist")
+    return [line.lower().split() for line in match.group(0).splitlines()[1:]]
+
+
+def finger_names(netlist_text):
+    """Map each schematic path of CORE_DEVICES to one extracted finger, or to itself on the schematic."""
+    lines = core_lines(netlist_text)
+    if any(fields and fields[0] == "xlna" for fields in lines):
+        return {path: path for path in CORE_DEVICES}
+    names = {}
+    for path, (drain, gate, source) in CORE_DEVICES.items():
+        for fields in lines:
+            if len(fields) < 6 or fields[5] != "sg13_lv_nmos" or fields[2] != gate:
+                continue
+            if {fields[1], fields[3]} == {drain, source}:
+                names[path] = fields[0]
+                break
+        else:
+            raise measure.MeasureError(f"no finger of {path} ({drain}, {gate}, {source}) in rf_core")
+    return names
+
+
+def main():
+    corner = chainlib.Corner()
+    names = finger_names(corner.netlist.read_text())
+
+    deck = chainlib.project_file("benches/headroom.sp").split("\n", 1)[1]
+    for path, finger in names.items():
+        deck = deck.replace(f"xfe.xcore.{path}.", f"xfe.xcore.{finger}.")
+    deck = f"* headroom at {corner.name}\n{chainlib.models_and_cells(corner)}.param vdd={corner.vdd}\n{deck}"
+    chainlib.run_ngspice(corner, "headroom", deck)
+
+    # back to the schematic's names, which post.py reads
+    data = corner.folder / "headroom.dat"
+    header, rest = data.read_text().split("\n", 1)
+    for path, finger in names.items():
+        header = header.replace(f"xfe.xcore.{finger}.", f"xfe.xcore.{path}.")
+    data.write_text(f"{header}\n{rest}")
+
+    os.environ["SIGNOFF_DIR"] = str(corner.folder)
+    post.headroom()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"headroom: {error}")
