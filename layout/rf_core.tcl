@@ -1,12 +1,4 @@
-# rf_core layout: input stage and cross-coupled balun, drawn with the kit's device generators
-#
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rf_core.tcl
-# writes rf_core.gds in the working directory (the Makefile runs it in build/layout).
-#
-# Devices sit in one row above a wiring channel and the MIM capacitors in one band below it.
-# Every terminal drops on Metal3 to its own Metal4 track in the channel. The row and the band
-# are symmetric about x = 0, the axis of the core, with the X path on the left and the Y path
-# on the right.
+# rf_core layout, drawn with the kit's device generators (run by `make layout` in build/layout)
 
 set pitch 0.51
 set drop_width 0.28
@@ -76,7 +68,6 @@ proc stack {x y low high} {
 }
 
 # drops and tracks
-set drops {}
 set taps {}
 proc drop {net x y} {
     global taps drop_metal

@@ -45,3 +45,15 @@ The chain bench first read the detector margin 100 ns after release. Transients 
 ## Test tone 4.02 dB over the trip
 
 The first trim bench run at ss_cold with the tank at -15% set the tone 4.016 dB over the trip, against 4 dB at most. The model's detector settled with a 20 ns time constant, so at the decisions it sat slightly under its final value and the first passing level of the 1 dB tone search came a little more than 1 dB over the trip, and 3 dB more ended above 4 dB. The trip taken from the transistors is read at the moment the logic decides, so it already holds the detector's settling. The model's detector now settles at once (1 ns), and the same run gives 3.02 dB.
+
+## Drawn core with every drain on its source
+
+The first extraction of the drawn core matched nothing: every MOS had its drain and source on one net. The kit's MOS generator puts Via1 and a Metal2 strip on every diffusion strip by default, and the horizontal Metal2 straps that join the drains and the sources crossed them all. The generators also draw into any cell of the same name left on disk from an earlier run. The script now asks for no generator vias (viasrc, viadrn and viagate 0), and the Makefile empties build/layout before Magic runs. A mark of EXTBlock that covered the heads of an rppd made Magic read it as two short resistors, so the mark stops at the heads.
+
+## Input match moved by the core's wiring
+
+The first floorplan put every device in one row 290 um long and ran every track to the left edge. Extracted, the gate of M1 (G1) carried 65 fF of wiring and X 129 fF, and S11 at tt was -7.5 dB against -21.6 dB on the schematic. Runs of the s11 deck with groups of the extracted capacitors removed showed that G1 and the nets S, RFG and SM moved the match, and X hardly. The core now has two rows, RB next to M1, G1 on the top track and only the ports running to the edge, and G1 carries 46 fF. S11 is -8.7 dB at tt and -8.1 dB at ss_cold on the extracted core, inside -7 dB but with far less margin than the schematic. Drawing M1 and M2 with gate contacts on one side only took another 8 fF off G1, but the generator then puts the guard ring's pSD within 0.3 um of the gates (pSD.j), so it was left.
+
+## Balun unbalanced by drain-source coupling
+
+With the drain and source drops of each device on neighbouring strips, the extracted core had 30 fF between X and OUTN (M3) and between Y and OUTP (M4), the drops running side by side for 50 um. Because X and Y do not swing equally, that coupling unbalanced the outputs: 0.55 dB and 9.3 deg at ss_hot, 9.75 deg in the worst of 30 samples against 10 deg. Runs with the coupling removed brought the imbalance at ff_cold from 0.41 to 0.09 dB. The drops now sit at opposite ends of each device, the coupling is 12 fF, and the balun gives 0.25 dB and 8.2 deg at ss_hot.
