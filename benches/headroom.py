@@ -56,6 +56,8 @@ def main():
     for path, finger in names.items():
         deck = deck.replace(f"xfe.xcore.{path}.", f"xfe.xcore.{finger}.")
     deck = f"* headroom at {corner.name}\n{chainlib.models_and_cells(corner)}.param vdd={corner.vdd}\n{deck}"
+    # ngspice expands $ROOT in the fixture's own includes from its environment
+    os.environ["ROOT"] = str(chainlib.ROOT)
     chainlib.run_ngspice(corner, "headroom", deck)
 
     # back to the schematic's names, which post.py reads

@@ -87,7 +87,8 @@ def ring_decay(t, v, kick, window=(2e-9, 3e-9), carrier=5.8e9):
     late = (t >= kick + window[0]) & (t <= kick + window[1])
     first = int(np.flatnonzero(early)[np.argmax(deviation[early])])
     left = int(np.flatnonzero(late)[np.argmax(deviation[late])])
-    if deviation[first] <= 0:
+    # a 20 fC kick moves any node it reaches by millivolts
+    if deviation[first] < 1e-6:
         raise MeasureError("no response to the kick")
     ratio = deviation[left] / deviation[first]
     if ratio >= 1:

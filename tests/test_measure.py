@@ -125,6 +125,8 @@ def test_ring_decay_growing_and_short_runs():
         measure.ring_decay(t, kicked(t, 1e-9, 10), 0.2e-9)
     with pytest.raises(MeasureError):
         measure.ring_decay(t, np.zeros_like(t), 1e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_decay(t, 1e-8 * kicked(t, 1e-9, 10), 1e-9)
 
 
 # trim figures

@@ -1,0 +1,48 @@
+"""Stability bench on the schematic or the extracted core: runs stability.sp and measures it with post.py.
+
+Node Y lies inside the balun, so its name changes when the core is extracted flat (x1/n becomes
+x1_n). The deck's kick and probe on Y are pointed at the name that the netlist holds.
+"""
+
+import os
+import sys
+
+import chainlib
+import headroom
+import measure
+import post
+
+SCHEMATIC_Y = "xfe.xcore.xbalun.y"
+EXTRACTED_Y = "xfe.xcore.xbalun_y"
+
+
+def y_node(netlist_text):
+    lines = headroom.core_lines(netlist_text)
+    if any(fields and fields[0] == "xlna" for fields in lines):
+        return SCHEMATIC_Y
+    if not any(EXTRACTED_Y.rsplit(".", 1)[1] in fields[1:] for fields in lines if fields):
+        raise measure.MeasureError("node Y (xbalun_y) is not in the extracted core")
+    return EXTRACTED_Y
+
+
+def main():
+    corner = chainlib.Corner()
+    node = y_node(corner.netlist.read_text())
+
+    deck = chainlib.project_file("benches/stability.sp").split("\n", 1)[1]
+    if SCHEMATIC_Y not in deck:
+        raise measure.MeasureError("the stability deck no longer names Y")
+    deck = deck.replace(SCHEMATIC_Y, node)
+    deck = f"* stability at {corner.name}\n{chainlib.models_and_cells(corner)}.param vdd={corner.vdd}\n{deck}"
+    os.environ["ROOT"] = str(chainlib.ROOT)
+    chainlib.run_ngspice(corner, "stability", deck)
+
+    os.environ["SIGNOFF_DIR"] = str(corner.folder)
+    post.stability()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"stability: {error}")
