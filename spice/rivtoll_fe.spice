@@ -3,7 +3,8 @@
 .subckt rivtoll_fe RFIN LOP LON IFP IFN IBIAS ITH CLK B0 B1 B2 B3 DRST CMP VDD VSS
 
 * input match, coils outside the drawn core
-xlg RFIN rfg coil l=4.3n
+xlg RFIN rfg coil l=3.3n
+* 3.3 nH tunes the extracted core, whose gate node carries about 46 fF of wiring; 4.3 nH suited the schematic
 xls s VSS coil l=0.4n
 
 xcore rfg s outp outn ib_n ib_cg VDD VSS rf_core
