@@ -51,10 +51,10 @@ C {lab_pin.sym} 380 300 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 420 330 0 0 {name=l23 lab=CN}
 C {lab_pin.sym} 420 300 0 0 {name=l24 lab=VSS}
 T {cascode, low density for headroom} 440 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=2u l=0.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=16u l=0.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l25 lab=SP}
 C {lab_pin.sym} 800 330 0 0 {name=l26 lab=SN}
-T {94 ohm, 6 dB to the tank at tt} 840 345 0 0 0.2 0.2 {}
+T {12 ohm, gain lost to the extracted core made up here} 840 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M9 l=0.26u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l27 lab=SP}
 C {lab_pin.sym} 1180 300 0 0 {name=l28 lab=IB}
