@@ -46,3 +46,14 @@ def test_a_ci_corner_or_an_empty_run_fails(tmp_path):
     (tmp_path / "c" / "spec" / "values.csv").write_text(HEADER + "s11,ss_cold_hv,-20,dB,schematic\n")
     with pytest.raises(crossings.TableError):
         crossings.page(tmp_path / "c", "make crossings", "abc123")
+
+
+def test_a_swept_setting_gets_its_own_line(tmp_path):
+    folder = run_folder(tmp_path, "conv_gain_shifted,ss_hot_bcs tank_shift=-0.15,24.5,dB,extracted\n"
+                                  "conv_gain_shifted,ss_hot_bcs tank_shift=0.15,26.0,dB,extracted\n")
+    text = crossings.page(folder, "make crossings", "abc123")
+    lower = next(row for row in text.splitlines() if row.startswith("| conv_gain_shifted (tank_shift=-0.15) "))
+    upper = next(row for row in text.splitlines() if row.startswith("| conv_gain_shifted (tank_shift=0.15) "))
+    column = 2 + crossings.CORNERS.index("ss_hot_bcs")
+    assert [cell.strip() for cell in lower.strip("|").split("|")][column] == "24.5"
+    assert [cell.strip() for cell in upper.strip("|").split("|")][column] == "26.0"

@@ -23,13 +23,15 @@ def read_values(path):
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
         for line in reader:
-            if line["where"] not in CORNERS:
-                raise TableError(f"{path}: {line['where']!r} is not a crossing")
+            corner, _, setting = line["where"].partition(" ")
+            if corner not in CORNERS:
+                raise TableError(f"{path}: {line['where']!r} is not at a crossing")
             try:
                 float(line["value"])
             except ValueError as error:
                 raise TableError(f"{path}: unreadable value {line['value']!r}") from error
-            values.setdefault(line["row"], {})[line["where"]] = (line["value"], line["unit"], line["netlist"])
+            row = f"{line['row']} ({setting})" if setting else line["row"]
+            values.setdefault(row, {})[corner] = (line["value"], line["unit"], line["netlist"])
     if not values:
         raise TableError(f"{path} holds no figures")
     return values

@@ -57,3 +57,15 @@ The first floorplan put every device in one row 290 um long and ran every track 
 ## Balun unbalanced by drain-source coupling
 
 With the drain and source drops of each device on neighbouring strips, the extracted core had 30 fF between X and OUTN (M3) and between Y and OUTP (M4), the drops running side by side for 50 um. Because X and Y do not swing equally, that coupling unbalanced the outputs: 0.55 dB and 9.3 deg at ss_hot, 9.75 deg in the worst of 30 samples against 10 deg. Runs with the coupling removed brought the imbalance at ff_cold from 0.41 to 0.09 dB. The drops now sit at opposite ends of each device, the coupling is 12 fF, and the balun gives 0.25 dB and 8.2 deg at ss_hot.
+
+## Conversion gain lost to the extracted core
+
+With the drawn core in the chain, the conversion gain fell by about 4 dB at every corner, to 25.97 dB at tt and 21.42 dB at ss_hot against the 24 dB row (chain bench, extracted core, Lg of 4.3 nH). A sweep of the balun deck from 4 to 8 GHz put the input resonance near 4.9 GHz, because the extracted M1 carries its wiring (46 fF on G1) and the finger-by-finger gate capacitance of the kit's RF model. Lg is now 3.3 nH, which brings S11 at tt to -23.2 dB and the balun output back by 1 dB, and the chain gives 22.47 dB at ss_hot. The other 3 dB go to the wiring on X, Y and the outputs (129, 104 and 40 fF). We made them up in the cascode stage, whose differential degeneration R3 went from 94 ohm to 12 ohm. At ss_hot with the tank centred the chain gave 23.89 dB with 47 ohm, 24.74 dB with 24 ohm and 25.22 dB with 12 ohm (24.97 dB with the tank at -15%). The price is the mixer quad's headroom at ff_cold, which the larger swing on the tank cuts from 57.8 mV to 34.0 mV (quad device M4), with compression 0.45 dB and mixer_range 0.79 dB there. These runs were made with `signoff sim signoff/rivtoll.toml chain --corner C --at tank_shift=S -j 1` and the headroom bench, on the extracted core.
+
+## Mixer quad at the crossings, two more attempts
+
+The first cut sets the quad's current as the transconductor's current minus a PMOS bleed set from VDD - 0.85 V over an rppd, so the load drop follows the resistor corner. At the crossings it leaves the quad -64 mV at ff_cold_wcs and -107 mV at ff_hot_lv_wcs. Two repairs were simulated on the schematic core and neither was kept.
+
+The first set the quad current ratio-metrically, to 15 x 3/8 of a sense current (VDD - Vz)/R11 with cascoded replicas for every unit, so that the drop became 5.6 (RL/R11)(VDD - Vz). It lifted ff_cold_wcs to +74.5 mV, but the drop at 1.32 V (0.325 V at ff_cold) left too little quad current for the IF swing, and the quad gate bias still moved with the resistor corner. It missed headroom at ss_cold (49.99 mV) and ff_cold (33.8 mV) and mixer_range at ss_cold (1.08 dB) and ff_cold (1.25 dB), where the first cut meets mixer_range.
+
+The second kept the first cut and made the quad gate bias follow the supply, with a quarter of the sense current added to a smaller constant current into LB and a 7.5% smaller sense share into the bleed. It met every row at the four corners (64.2 mV at ff_cold) and raised ff_cold_wcs to -27.4 mV and ff_hot_lv_wcs to -53.2 mV, but it took 0.47 dB of gain at ss_hot, which the extracted core could not spare. The quad current has to follow the load resistor and still grow fast enough with the supply, and neither attempt did both.
