@@ -14,6 +14,9 @@ def run_folder(tmp_path, values, table="| Row |\n|---|\n"):
     (tmp_path / "spec").mkdir(parents=True)
     (tmp_path / "spec" / "values.csv").write_text(HEADER + values)
     (tmp_path / "spec" / "table.md").write_text(table)
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "rf_core.spice").write_text("* extracted\n")
+    (tmp_path / "netlists" / "mixer.schematic.spice").write_text("* schematic\n")
     return tmp_path
 
 
@@ -25,7 +28,7 @@ def test_figures_land_under_their_crossing(tmp_path):
     assert cells[2 + crossings.CORNERS.index("ss_cold_hv")] == "-21.0"
     assert cells[2 + crossings.CORNERS.index("ff_cold_wcs")] == "-19.5"
     assert cells[2 + crossings.CORNERS.index("ff_hot_lv")] == crossings.NOT_MEASURED
-    assert "abc123" in text and "schematic netlists" in text and "exited with 1 because" in text
+    assert "abc123" in text and "rf_core extracted and mixer as schematics" in text and "exited with 1 because" in text
 
 
 def test_missing_or_garbled_runs_fail(tmp_path):
@@ -57,3 +60,11 @@ def test_a_swept_setting_gets_its_own_line(tmp_path):
     column = 2 + crossings.CORNERS.index("ss_hot_bcs")
     assert [cell.strip() for cell in lower.strip("|").split("|")][column] == "24.5"
     assert [cell.strip() for cell in upper.strip("|").split("|")][column] == "26.0"
+
+
+def test_a_run_without_netlists_fails(tmp_path):
+    folder = run_folder(tmp_path, "s11,ss_cold_hv,-20,dB,schematic\n")
+    for path in (folder / "netlists").iterdir():
+        path.unlink()
+    with pytest.raises(crossings.TableError):
+        crossings.page(folder, "make crossings", "abc123")
