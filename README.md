@@ -2,7 +2,7 @@
 
 rivtoll is a 5.8 GHz receive front-end hard macro in IHP SG13G2 for the toll-collection unit of a car. A single-ended antenna input goes to a 10 MHz differential IF with no off-chip balun. The balun is the capacitive cross-coupled common-gate/common-source stage of "A Low Noise and Low Power RF Front-End for 5.8-GHz DSRC Receiver in 0.13 um CMOS" (Section II). The RF tank carries a 4-bit cap bank that an on-chip envelope detector, a StrongARM comparator and the trim logic centre in production.
 
-This is the first cut. Every analog block is a transistor schematic sized by hand, and the core (input stage and balun) is not drawn yet.
+Every analog block is a transistor schematic sized by hand. The core (input stage and balun, with the cross-coupling capacitors) is drawn by one Magic script, DRC clean and LVS matched, and the chain's rows run on its extracted netlist. The other blocks are simulated as schematics.
 
 ```
             Lg                                     LT   LT
@@ -18,32 +18,32 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run of commit c01b366 on a clean clone (`.ci/run`, `signoff run signoff/rivtoll.toml`), on the schematic netlists with estimated wire loads, since the core is not drawn yet. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit eaa797f (`.ci/run`, `signoff run signoff/rivtoll.toml`). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these too, because it names the netlist of the other blocks. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
-| Conversion gain | >= 24 dB | 29.4 dB | 25.1 dB | 29.7 dB | 31.9 dB | schematic, chain |
-| Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | schematic, chain |
-| S11 at 5.8 GHz | <= -7 dB | -15.5 dB | -15.5 dB | -15.4 dB | -15.0 dB | schematic, s11 |
-| Supply power at 1.2 V | <= 18 mW | 10.2 mW | | | | schematic, power |
-| Ringing after a kick | <= 0.1 | 4e-6 | 4e-6 | 3e-6 | 5e-6 | schematic, stability |
-| Balun imbalance | <= 1 dB | 0.00 dB | 0.02 dB | 0.02 dB | 0.03 dB | schematic, balun |
-| Balun phase error | <= 10 deg | 3.7 deg | 4.7 deg | 3.3 deg | 3.2 deg | schematic, balun |
-| Balun imbalance, 30 mismatch samples | <= 1 dB | 1.13 dB (open) | | | | schematic, balun |
-| Balun phase error, 30 mismatch samples | <= 10 deg | 4.7 deg | | | | schematic, balun |
-| Gain drop at -31.5 dBm | <= 1 dB | 0.21 dB | 0.11 dB | 0.26 dB | 0.33 dB | model, chain |
-| Model against transistors | <= 1 dB | 0.36 dB | 0.30 dB | 0.40 dB | 0.58 dB | model and schematic, chain |
+| Conversion gain | >= 24 dB | 30.1 dB | 25.2 dB | 30.9 dB | 32.8 dB | extracted, chain |
+| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | 24.97, 25.46 dB | | | extracted, chain |
+| Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | extracted, chain |
+| S11 at 5.8 GHz | <= -7 dB | -23.1 dB | -23.4 dB | -21.9 dB | -21.9 dB | extracted, s11 |
+| Supply power at 1.2 V | <= 18 mW | 10.3 mW | | | | extracted, power |
+| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0015 | 0.0018 | 0.0020 | 0.0020 | extracted, stability |
+| Balun imbalance | <= 1 dB | 0.27 dB | 0.31 dB | 0.37 dB | 0.26 dB | extracted, balun |
+| Balun phase error | <= 10 deg | 6.6 deg | 8.4 deg | 6.0 deg | 5.6 deg | extracted, balun |
+| Balun imbalance, worst of 30 mismatch samples | <= 1 dB | 0.41 dB | 0.43 dB | 0.53 dB | 0.41 dB | extracted, balun |
+| Balun phase error, worst of 30 mismatch samples | <= 10 deg | 7.0 deg | 9.0 deg | 6.5 deg | 6.0 deg | extracted, balun |
+| Gain drop at -31.5 dBm | <= 1 dB | 0.28 dB | 0.13 dB | 0.38 dB | 0.45 dB | model, chain |
+| Model against transistors | <= 1 dB | 0.44 dB | 0.35 dB | 0.48 dB | 0.64 dB | model and extracted, chain |
 | Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0 dB | model with logic, trim |
-| Tone over the trip | 2 to 4 dB | 3.50 to 3.65 dB | 3.10 to 3.48 dB | 3.11 to 3.42 dB | 3.08 to 3.99 dB | model with logic, trim |
-| Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 4 | schematic, trim |
-| Closed trim loop, trim loss | <= 1 dB | 0.14 dB (code 6, best 7, window 2 to 9) | | | | schematic with logic, loop |
+| Tone over the trip | 2 to 4 dB | 2.75 to 2.89 dB | 2.80 to 3.18 dB | 2.85 to 3.16 dB | 2.55 to 3.45 dB | model with logic, trim |
+| Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 4 | extracted, trim |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL around the model, logic |
-| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.33 dB | 0.17 dB | 0.42 dB | 0.60 dB | schematic, chain |
-| Headroom, VDS - VDSAT (own row) | >= 50 mV | 78 mV | 65 mV | 73 mV | 43 mV (open) | schematic, headroom |
-| LNA noise figure (stretch) | <= 4.5 dB | 3.2 dB | 4.4 dB | 2.7 dB | 2.6 dB | schematic, noise |
-| Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.5 dB | 7.4 dB | 4.9 dB | 4.5 dB | estimate from .noise to the tank, mixer left out, noise |
+| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.40 dB | 0.18 dB | 0.58 dB | 0.79 dB | extracted, chain |
+| Headroom, VDS - VDSAT (own row) | >= 50 mV | 72.8 mV | 64.4 mV | 60.2 mV | 34.0 mV (open) | extracted, headroom |
+| LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.2 dB | 3.1 dB | 3.0 dB | extracted, noise |
+| Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.6 dB | 7.8 dB | 4.7 dB | 4.4 dB | estimate from .noise to the tank, mixer left out, noise |
 
-The loop and power rows are judged at tt only. Outside CI, `signoff sim` ran both benches at the other corners on the same circuits (schematic): the closed loop trimmed to one code below the best at ss_hot, ss_cold and ff_cold, losing 0.19, 0.15 and 0.16 dB, and the supply power was 8.5, 8.0 and 12.2 mW. The flow rows (setup, hold and routing of the trim logic) are not built yet. They stand in signoff/pending with the other open items, and the run's verdict is SIGNOFF OPEN. The three planted faults (a logic slip, Cc2 wired to Y, and half of bit 3 of the bank wired to bit 2) are each caught.
+The closed trim loop (loop bench, tt) is in the CI log of the same run. `signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The flow rows (setup, hold and routing of the trim logic) are not built yet. They stand in signoff/pending with the other open items. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending).
 
 ## How the chain works
 
@@ -58,19 +58,21 @@ During trim the logic steps the code, resets the envelope detector for one cycle
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: lna_input, balun, cascode_amp, cap_bank, mixer, env_detector, comparator, bias |
-| spice/ | rf_core (lna_input and balun, the core to be drawn), coil, rivtoll_fe (the chain with its coils) |
+| spice/ | rf_core (lna_input and balun, the drawn core), coil, rivtoll_fe (the chain with its coils) |
+| layout/ | rf_core.tcl (the Magic script of the core) and the EXTBlock marker step |
 | rtl/rivtoll_trim.sv | trim state machine and scan register |
 | model/rivtoll_model.sv | real-number model of the chain for the trim search |
 | benches/ | ngspice decks, the command benches, the logic testbench and the measurements |
-| signoff/ | rivtoll.toml (our configuration), the locked limits and the pending list |
+| signoff/ | rivtoll.toml (the chain), rf_core.toml (the drawn core alone), the locked limits and the pending list |
 | tests/ | tests of the measurements, test cases and planted faults |
-| doc/ | datasheet, design review table, design failures and plots |
+| tools/ | the balun's mismatch study, the crossings page and the plot generators |
+| doc/ | datasheet, pages on the balun and the core's layout, the crossings, design review table, design failures and plots |
 
-Leaf cells are netlisted by `make` into build/. The kit's sg13_lv subcircuit computes junction areas and perimeters from w and ng when none are given, so every device has them. Nets that will be long carry estimated wire loads (the kit's cparasitic).
+Leaf cells are netlisted by `make` into build/. The kit's sg13_lv subcircuit computes junction areas and perimeters from w and ng when none are given, so every device has them. Outside the drawn core, nets that will be long carry estimated wire loads (the kit's cparasitic).
 
 ## Set-up and commands
 
-The project needs ngspice, xschem, Icarus Verilog, Yosys, make, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, make, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Run the chain at typical and print its figures:
 
@@ -80,7 +82,9 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
     make test
 
-`.ci/run` installs the Python packages, builds everything and runs `make test`. `make plots` redraws doc/tank_gain.png with tools/plots.py.
+`.ci/run` installs the Python packages, builds everything and runs `make test`. `make plots` redraws doc/tank_gain.png with tools/plots.py, and `klayout -b -r tools/layout_png.py` redraws doc/rf_core_layout.png after `make layout`.
+
+`make crossings` runs s11, balun, stability, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It takes about 30 minutes on 8 cores and is not part of CI.
 
 ## Benches
 
@@ -89,13 +93,14 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | chain | command | tank gain per code (AC), mixer and detector runs, the datasheet's tone search through the model and rivtoll_trim in Icarus, then two 300 ns transients of the whole chain at the picked code, 3 dB above and 6 dB below the trip |
 | s11 | deck | one-point AC at 5.8 GHz, whole chain, code 8 |
 | power | deck | 600 ns transient, LO running, CLK stopped, mean supply current from 100 to 600 ns |
-| stability | deck | 20 ps current kicks into X, Y and the tank, 5 ns apart, the ringing left 2 to 3 ns after each kick over its first peak, and the effective Q at 5.8 GHz from that decay. The locked row's description still says 15 to 20 ns, where any tank short of an oscillator has decayed to nothing, so the bench reads the earlier window. A tank with Q of 10 leaves 0.03 there, and only a loaded Q above about 16 passes 0.1 |
+| stability | command | stability.sp through benches/stability.py, which names Y as the netlist does: 20 ps current kicks into X, Y and the tank, 5 ns apart, the ringing left 2 to 3 ns after each kick over its first peak, and the effective Q at 5.8 GHz from that decay. The locked row's description still says 15 to 20 ns, where any tank short of an oscillator has decayed to nothing, so the bench reads the earlier window. A tank with Q of 10 leaves 0.03 there, and only a loaded Q above about 16 passes 0.1 |
 | balun | deck | one-point AC at 5.8 GHz, balun outputs loaded by the cascode stage, code 8, and 30 mismatch samples at tt |
 | noise | deck | .noise at 5.8 GHz to the balun output and to the tank |
-| headroom | deck | 130 ns transient at -31.5 dBm with the LO running, VDS - VDSAT of every signal-path device |
+| headroom | command | headroom.sp through benches/headroom.py, which points its probes at one finger of M1 to M4 in the extracted core: 130 ns transient at -31.5 dBm with the LO running, VDS - VDSAT of every signal-path device |
 | trim | command | tank gain per code with the tank shifted by -15%, 0 and +15% (AC only), then the tone search and trim through the model |
 | loop | command | 3.3 us closed-loop transient at tt with rivtoll_trim in ngspice's d_cosim, the code read back through SCAN_OUT |
 | logic | command | self-checking Icarus testbench of rivtoll_trim around the model, with a reset test |
+| rf_core balance | deck | (rf_core.toml) the extracted core alone from 50 ohm through the coils into a load like the cascode stage's input, at tt, ss_hot and ff_cold |
 
 The CI run above took 22 minutes on 8 cores. The longest single run is the loop (about 15 minutes), then the chain at each corner (about 5 minutes), the power run (2 minutes) and each trim run (under a minute); the planted faults added 4.4 minutes. The loop sets the wall time.
 
