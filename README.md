@@ -102,7 +102,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | logic | command | self-checking Icarus testbench of rivtoll_trim around the model, with a reset test |
 | rf_core balance | deck | (rf_core.toml) the extracted core alone from 50 ohm through the coils into a load like the cascode stage's input, at tt, ss_hot and ff_cold |
 
-The CI run above took 22 minutes on 8 cores. The longest single run is the loop (about 15 minutes), then the chain at each corner (about 5 minutes), the power run (2 minutes) and each trim run (under a minute); the planted faults added 4.4 minutes. The loop sets the wall time.
+The CI run above (green, SIGNOFF OPEN) took 52 minutes on 8 cores, over the 30-minute aim: for its first 12 minutes it shared the machine with a `make crossings` run, and the loop bench, the longest single run, took most of the rest. The loop sets the wall time.
 
 ## Open items
 
