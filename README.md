@@ -18,7 +18,7 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit eaa797f (`.ci/run`, `signoff run signoff/rivtoll.toml`). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these too, because it names the netlist of the other blocks. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit eaa797f (`.ci/run`, `signoff run signoff/rivtoll.toml`). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
@@ -37,13 +37,14 @@ Every figure below comes from the CI run on a clean clone of commit eaa797f (`.c
 | Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0 dB | model with logic, trim |
 | Tone over the trip | 2 to 4 dB | 2.75 to 2.89 dB | 2.80 to 3.18 dB | 2.85 to 3.16 dB | 2.55 to 3.45 dB | model with logic, trim |
 | Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 4 | extracted, trim |
+| Closed trim loop, trim loss | <= 1 dB | 0.15 dB (code 6, best 7, window 3 to 8) | | | | extracted with logic, loop |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL around the model, logic |
 | Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.40 dB | 0.18 dB | 0.58 dB | 0.79 dB | extracted, chain |
 | Headroom, VDS - VDSAT (own row) | >= 50 mV | 72.8 mV | 64.4 mV | 60.2 mV | 34.0 mV (open) | extracted, headroom |
 | LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.2 dB | 3.1 dB | 3.0 dB | extracted, noise |
 | Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.6 dB | 7.8 dB | 4.7 dB | 4.4 dB | estimate from .noise to the tank, mixer left out, noise |
 
-The closed trim loop (loop bench, tt) is in the CI log of the same run. `signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The flow rows (setup, hold and routing of the trim logic) are not built yet. They stand in signoff/pending with the other open items. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending).
+`signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The flow rows (setup, hold and routing of the trim logic) are not built yet. They stand in signoff/pending with the other open items. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending).
 
 ## How the chain works
 

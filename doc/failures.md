@@ -46,6 +46,18 @@ The chain bench first read the detector margin 100 ns after release. Transients 
 
 The first trim bench run at ss_cold with the tank at -15% set the tone 4.016 dB over the trip, against 4 dB at most. The model's detector settled with a 20 ns time constant, so at the decisions it sat slightly under its final value and the first passing level of the 1 dB tone search came a little more than 1 dB over the trip, and 3 dB more ended above 4 dB. The trip taken from the transistors is read at the moment the logic decides, so it already holds the detector's settling. The model's detector now settles at once (1 ns), and the same run gives 3.02 dB.
 
+## Tone 3 to 4 dB over the trip by construction
+
+After the first tone with a window, found in 1 dB steps, the tone search added 3 dB. The first window comes 0 to 1 dB over the trip, so the stored trim was made 3 to 4 dB over it, and ff_cold with the tank at -15% stood 0.01 dB from the 4 dB limit. The search now adds 2.5 dB, which puts the tone 2.5 to 3.5 dB over the trip, and the logic cases cover 2.5 and 3.5 dB as well as the limits.
+
+## Stability bench that could not fail
+
+The stability bench read the ringing 15 to 20 ns after each kick. The tank's loaded Q is near 5, so by then the ringing had decayed over some 50 time constants, and the bench printed about 4e-6 for any circuit short of an oscillator. It now reads 2 to 3 ns after each kick, kicks X, Y and the tank, and prints the effective Q. With -700 ohm added across the tank the same deck gives 0.35 (Q 34) at tt.
+
+## Kick into Y lost on the extracted core
+
+With the core extracted, the stability deck's kick and probe on xfe.xcore.xbalun.y named a node that no longer existed, because extraction flattens it to xbalun_y. ngspice made a new node for the kick, and the bench printed a ringing of 0 for Y instead of failing. benches/stability.py now names Y as the netlist does and fails when it is missing, and the measurement fails on a first peak under 1 uV. The headroom bench stopped on the same extraction for another reason: its deck's fixture includes files through $ROOT, which ngspice reads from its environment, and benches/headroom.py now sets it.
+
 ## Drawn core with every drain on its source
 
 The first extraction of the drawn core matched nothing: every MOS had its drain and source on one net. The kit's MOS generator puts Via1 and a Metal2 strip on every diffusion strip by default, and the horizontal Metal2 straps that join the drains and the sources crossed them all. The generators also draw into any cell of the same name left on disk from an earlier run. The script now asks for no generator vias (viasrc, viadrn and viagate 0), and the Makefile empties build/layout before Magic runs. A mark of EXTBlock that covered the heads of an rppd made Magic read it as two short resistors, so the mark stops at the heads.
@@ -60,7 +72,7 @@ With the drain and source drops of each device on neighbouring strips, the extra
 
 ## Conversion gain lost to the extracted core
 
-With the drawn core in the chain, the conversion gain fell by about 4 dB at every corner, to 25.97 dB at tt and 21.42 dB at ss_hot against the 24 dB row (chain bench, extracted core, Lg of 4.3 nH). A sweep of the balun deck from 4 to 8 GHz put the input resonance near 4.9 GHz, because the extracted M1 carries its wiring (46 fF on G1) and the finger-by-finger gate capacitance of the kit's RF model. Lg is now 3.3 nH, which brings S11 at tt to -23.2 dB and the balun output back by 1 dB, and the chain gives 22.47 dB at ss_hot. The other 3 dB go to the wiring on X, Y and the outputs (129, 104 and 40 fF). We made them up in the cascode stage, whose differential degeneration R3 went from 94 ohm to 12 ohm. At ss_hot with the tank centred the chain gave 23.89 dB with 47 ohm, 24.74 dB with 24 ohm and 25.22 dB with 12 ohm (24.97 dB with the tank at -15%). The price is the mixer quad's headroom at ff_cold, which the larger swing on the tank cuts from 57.8 mV to 34.0 mV (quad device M4), with compression 0.45 dB and mixer_range 0.79 dB there. These runs were made with `signoff sim signoff/rivtoll.toml chain --corner C --at tank_shift=S -j 1` and the headroom bench, on the extracted core.
+With the drawn core in the chain, the conversion gain fell by about 4 dB at every corner, to 25.97 dB at tt and 21.42 dB at ss_hot against the 24 dB row (chain bench, extracted core, Lg of 4.3 nH, commit 738aa26). A sweep of the balun deck from 4 to 8 GHz put the input resonance near 4.9 GHz, because the extracted M1 carries its wiring (46 fF on G1) and the finger-by-finger gate capacitance of the kit's RF model. Lg is now 3.3 nH, which brings S11 at tt to -23.2 dB and the balun output back by 1 dB, and the chain gives 22.47 dB at ss_hot. The other 3 dB go to the wiring on X, Y and the outputs (129, 104 and 40 fF). We made them up in the cascode stage, whose differential degeneration R3 went from 94 ohm to 12 ohm. At ss_hot with the tank centred the chain gave 23.89 dB with 47 ohm, 24.74 dB with 24 ohm and 25.22 dB with 12 ohm (24.97 dB with the tank at -15%). The price is the mixer quad's headroom at ff_cold, which the larger swing on the tank cuts from 57.8 mV to 34.0 mV (quad device M4), with compression 0.45 dB and mixer_range 0.79 dB there. These runs were made with `signoff sim signoff/rivtoll.toml chain --corner C --at tank_shift=S -j 1` and the headroom bench on commit d39f0c7 with R3 changed in a scratch copy (commit 398fa58 holds the 12 ohm version), on the extracted core.
 
 ## Mixer quad at the crossings, two more attempts
 

@@ -63,7 +63,7 @@ All figures below are at commit 738aa26. "Layout" is the extracted core in the c
 
 `signoff run signoff/rf_core.toml` checks the core on its own: DRC clean in the kit's KLayout deck, LVS matched, and its balance from 50 ohm through the coils into the cascode stage's input (benches/rf_core_balance.sp), 0.25, 0.28 and 0.24 dB and 6.2, 7.9 and 5.3 deg at tt, ss_hot and ff_cold. Both planted faults of that configuration are caught by LVS: tests/faults/layout_cc1_on_x.patch leads the bottom plate of Cc1 to the X track, and tests/faults/balun_cc2_on_y.patch moves Cc2 to Y in the schematic only.
 
-The match is what the layout costs most. On the schematic S11 is about -21 dB at tt, and the extracted gate wiring of M1 (G1) and the plates on S, RFG and SM take it to -8.7 dB with the schematic's Lg of 4.3 nH. Lg is now 3.3 nH, tuned to the extracted core, which gives -23.2 dB at tt (`signoff sim signoff/rivtoll.toml s11 --corner tt`, extracted core). The figures of the CI run, with Lg retuned, are in the README.
+The match is what the layout costs most. On the schematic S11 is about -21 dB at tt, and the extracted gate wiring of M1 (G1) and the plates on S, RFG and SM take it to -8.7 dB with the schematic's Lg of 4.3 nH. Lg is now 3.3 nH, tuned to the extracted core, which gives -23.2 dB at tt (`signoff sim signoff/rivtoll.toml s11 --corner tt` on commit d39f0c7, extracted core). The figures of the CI run, with Lg retuned, are in the README.
 
 ## Probes on the extracted core
 
