@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -63,6 +64,27 @@ def chain_deck(corner, title, params, body, control):
         f"{project_file('benches/fixture.spice')}\n{body}\n"
         f".control\nset num_threads=1\n{control}\n.endc\n.end\n"
     )
+
+
+def core_lines(netlist_text):
+    """Device lines of the rf_core subcircuit, lower case."""
+    match = re.search(r"^\.subckt\s+rf_core\b.*?^\.ends", netlist_text, re.I | re.M | re.S)
+    if not match:
+        raise MeasureError("no rf_core subcircuit in the netlist")
+    return [line.lower().split() for line in match.group(0).splitlines()[1:]]
+
+
+def core_is_schematic(lines):
+    """True where rf_core still holds its two leaf instances, false for the flat extracted core."""
+    return any(fields and fields[0] == "xlna" for fields in lines)
+
+
+def run_bench_deck(corner, name, body):
+    """Run a bench deck's body (after its title line) on this corner's models and cells."""
+    deck = f"* {name} at {corner.name}\n{models_and_cells(corner)}.param vdd={corner.vdd}\n{body}"
+    # ngspice expands $ROOT in the fixture's own includes from its environment
+    os.environ["ROOT"] = str(ROOT)
+    run_ngspice(corner, name, deck)
 
 
 def run_ngspice(corner, name, deck):

@@ -5,8 +5,6 @@ M1 to M4 are pointed at one finger of each, found by its nets, and the results a
 under the schematic's names.
 """
 
-import os
-import re
 import sys
 
 import chainlib
@@ -22,18 +20,10 @@ CORE_DEVICES = {
 }
 
 
-def core_lines(netlist_text):
-    """Device lines of the rf_core subcircuit, lower case."""
-    match = re.search(r"^\.subckt\s+rf_core\b.*?^\.ends", netlist_text, re.I | re.M | re.S)
-    if not match:
-        raise measure.MeasureError("no rf_core subcircuit in the netlist")
-    return [line.lower().split() for line in match.group(0).splitlines()[1:]]
-
-
 def finger_names(netlist_text):
     """Map each schematic path of CORE_DEVICES to one extracted finger, or to itself on the schematic."""
-    lines = core_lines(netlist_text)
-    if any(fields and fields[0] == "xlna" for fields in lines):
+    lines = chainlib.core_lines(netlist_text)
+    if chainlib.core_is_schematic(lines):
         return {path: path for path in CORE_DEVICES}
     names = {}
     for path, (drain, gate, source) in CORE_DEVICES.items():
@@ -55,10 +45,7 @@ def main():
     deck = chainlib.project_file("benches/headroom.sp").split("\n", 1)[1]
     for path, finger in names.items():
         deck = deck.replace(f"xfe.xcore.{path}.", f"xfe.xcore.{finger}.")
-    deck = f"* headroom at {corner.name}\n{chainlib.models_and_cells(corner)}.param vdd={corner.vdd}\n{deck}"
-    # ngspice expands $ROOT in the fixture's own includes from its environment
-    os.environ["ROOT"] = str(chainlib.ROOT)
-    chainlib.run_ngspice(corner, "headroom", deck)
+    chainlib.run_bench_deck(corner, "headroom", deck)
 
     # back to the schematic's names, which post.py reads
     data = corner.folder / "headroom.dat"
@@ -66,8 +53,6 @@ def main():
     for path, finger in names.items():
         header = header.replace(f"xfe.xcore.{finger}.", f"xfe.xcore.{path}.")
     data.write_text(f"{header}\n{rest}")
-
-    os.environ["SIGNOFF_DIR"] = str(corner.folder)
     post.headroom()
 
 

@@ -4,11 +4,9 @@ Node Y lies inside the balun, so its name changes when the core is extracted fla
 x1_n). The deck's kick and probe on Y are pointed at the name that the netlist holds.
 """
 
-import os
 import sys
 
 import chainlib
-import headroom
 import measure
 import post
 
@@ -17,8 +15,8 @@ EXTRACTED_Y = "xfe.xcore.xbalun_y"
 
 
 def y_node(netlist_text):
-    lines = headroom.core_lines(netlist_text)
-    if any(fields and fields[0] == "xlna" for fields in lines):
+    lines = chainlib.core_lines(netlist_text)
+    if chainlib.core_is_schematic(lines):
         return SCHEMATIC_Y
     if not any(EXTRACTED_Y.rsplit(".", 1)[1] in fields[1:] for fields in lines if fields):
         raise measure.MeasureError("node Y (xbalun_y) is not in the extracted core")
@@ -32,12 +30,7 @@ def main():
     deck = chainlib.project_file("benches/stability.sp").split("\n", 1)[1]
     if SCHEMATIC_Y not in deck:
         raise measure.MeasureError("the stability deck no longer names Y")
-    deck = deck.replace(SCHEMATIC_Y, node)
-    deck = f"* stability at {corner.name}\n{chainlib.models_and_cells(corner)}.param vdd={corner.vdd}\n{deck}"
-    os.environ["ROOT"] = str(chainlib.ROOT)
-    chainlib.run_ngspice(corner, "stability", deck)
-
-    os.environ["SIGNOFF_DIR"] = str(corner.folder)
+    chainlib.run_bench_deck(corner, "stability", deck.replace(SCHEMATIC_Y, node))
     post.stability()
 
 
