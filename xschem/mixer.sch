@@ -90,22 +90,22 @@ C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R6 w=0.5u l=18.96u model=rppd body=VSS
 C {lab_pin.sym} 1200 570 0 0 {name=l43 lab=LB}
 C {lab_pin.sym} 1200 630 0 0 {name=l44 lab=LGN}
 T {10k LO gate feed} 1240 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=R7 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=R7 w=1u l=13.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1600 630 0 0 {name=l46 lab=IFP}
-T {3.2k load} 1640 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R8 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.6k load, gives back the gain the smaller quad current costs} 1640 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R8 w=1u l=13.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 570 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 2000 630 0 0 {name=l48 lab=IFN}
-T {3.2k load} 2040 645 0 0 0.2 0.2 {}
+T {3.6k load, gives back the gain the smaller quad current costs} 2040 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C5 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 0 930 0 0 {name=l50 lab=IFP}
-T {55 fF, pole near 60 MHz with the 1 pF load} 40 945 0 0 0.2 0.2 {}
+T {55 fF, pole near 55 MHz with the 1 pF load} 40 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=C6 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 870 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 400 930 0 0 {name=l52 lab=IFN}
-T {55 fF, pole near 60 MHz with the 1 pF load} 440 945 0 0 0.2 0.2 {}
+T {55 fF, pole near 55 MHz with the 1 pF load} 440 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M7 l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 780 900 0 0 {name=l54 lab=BG}
@@ -198,12 +198,12 @@ C {lab_pin.sym} -20 1800 0 0 {name=l108 lab=SP}
 C {lab_pin.sym} 20 1830 0 0 {name=l109 lab=SP}
 C {lab_pin.sym} 20 1800 0 0 {name=l110 lab=VDD}
 T {wide, keeps M18 saturated} 40 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=M22 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=M22 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 380 1800 0 0 {name=l112 lab=SP}
 C {lab_pin.sym} 420 1830 0 0 {name=l113 lab=BG}
 C {lab_pin.sym} 420 1800 0 0 {name=l114 lab=VDD}
-T {sense current into BG} 440 1845 0 0 0.2 0.2 {}
+T {5/6 of the sense current into BG: quad current 124 uA at ff_cold, not 173} 440 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=M20 l=0.25u w=2.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 780 1800 0 0 {name=l116 lab=BG}
