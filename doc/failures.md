@@ -81,3 +81,11 @@ The first cut sets the quad's current as the transconductor's current minus a PM
 The first set the quad current ratio-metrically, to 15 x 3/8 of a sense current (VDD - Vz)/R11 with cascoded replicas for every unit, so that the drop became 5.6 (RL/R11)(VDD - Vz). It lifted ff_cold_wcs to +74.5 mV, but the drop at 1.32 V (0.325 V at ff_cold) left too little quad current for the IF swing, and the quad gate bias still moved with the resistor corner. It missed headroom at ss_cold (49.99 mV) and ff_cold (33.8 mV) and mixer_range at ss_cold (1.08 dB) and ff_cold (1.25 dB), where the first cut meets mixer_range.
 
 The second kept the first cut and made the quad gate bias follow the supply, with a quarter of the sense current added to a smaller constant current into LB and a 7.5% smaller sense share into the bleed. It met every row at the four corners (64.2 mV at ff_cold) and raised ff_cold_wcs to -27.4 mV and ff_hot_lv_wcs to -53.2 mV, but it took 0.47 dB of gain at ss_hot, which the extracted core could not spare. The quad current has to follow the load resistor and still grow fast enough with the supply, and neither attempt did both.
+
+## Mixer quad at ff_cold, the third attempt
+
+With the cascode stage's degeneration at 12 ohm the quad kept 34.0 mV at ff_cold and the transconductor 36 mV, both under the 50 mV row (headroom bench, extracted core, commit 2005564). The headroom runs put the quad's minimum at the trough of the IF beat, 190 mV peak on each side at 33.1 dB of gain. In the operating point the quad carried 173 uA at ff_cold against 104 uA at tt, because the sense current that the bleed gives back grows 2.5 times from 1.08 V to 1.32 V, and the load's DC drop at ff_cold was 0.49 V. Scratch runs of the headroom deck with the mixer changed one size at a time (extracted core, ff_cold) gave: the sense mirror M22 at 5/6 of its width, quad 150 mV and transconductor 66 mV; at 11/12, 91 and 50 mV; a quad of twice the width with its LO capacitors scaled, -55 mV; R13 cut from 14.6 to 12 um (a lower LB), the transconductor 17 mV. With M22 at 5/6 the quad carries 124 uA at ff_cold and 50 uA at ss_hot, and the mixer's small-signal gain fell by 0.45 dB at ss_hot (we read it as the quad's lower gm leaving more of the RF current to the capacitance on its sources, which no run isolated), so the loads went from 3.2 to 3.6 kohm (rppd 13.8 um long), 15% more. On the extracted core (commit e0167a6, `signoff sim signoff/rivtoll.toml headroom --corner C` and `chain --corner tt,ss_hot,ss_cold,ff_cold`) the headroom is 81.3, 64.9, 69.7 and 62.9 mV at tt, ss_hot, ss_cold and ff_cold (worst device M2 of the mixer at ff_cold), conversion gain 25.42 dB at ss_hot (25.18 dB with the tank at -15%) and 33.10 dB at ff_cold, mixer_range 0.65 dB and compression 0.43 dB at ff_cold, every chain row met.
+
+## Cascode pair short of headroom with fast passives
+
+The crossings run of commit e0167a6 (`make crossings`, extracted core) left the cascode stage's pair M5 40.2 mV at ss_hot_bcs and 48.8 mV at ss_cold_bcs, with the tail M9 at 119 and 139 mV. The pair's gate bias is VDD less 50 uA through R4, so the pair's VDS follows the resistor corner and the tail takes what bcs resistors leave. R4 went from 9.5 to 10.6 um (0.28 V in place of 0.25 V), which moves about 20 mV from the tail to the pair: scratch headroom runs put the pair at 58 mV and the tail at 104 mV at ss_hot_bcs, and the headroom bench (extracted core, 4 corners, `signoff sim signoff/rivtoll.toml headroom`) gives pair and tail 91.5 and 72.3 mV at ss_hot, with the whole row at 92.85, 65.83, 70.82 and 63.29 mV at tt, ss_hot, ss_cold and ff_cold. The chain bench at the 4 corners with the tank centred gives 25.34 dB at ss_hot, 0.08 dB under the run before the change.
