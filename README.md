@@ -50,7 +50,7 @@ Every figure below comes from the CI run on a clean clone of commit eaa797f (`.c
 
 M1 is an inductively degenerated common-source stage matched to 50 ohm, with a series MIM capacitor inside the macro, so that a DC-grounded antenna is safe. Its drain X is the source of the common-gate device M3 and drives the common-source device M2, whose gate is AC-coupled from X. The drain of M2 (node Y) is the source of the second common-gate device M4. Cc1 couples Y to the gate of M3 and Cc2 couples X to the gate of M4, so each common-gate device sees the difference of two nodes that swing in opposite directions, and M3 and M4 carry equal and opposite signal currents into equal rppd loads. M2 is as large as M1 and runs at twice the current of M4, so that Y swings as far as X and the body effect of M3 and M4 cancels. M1 and M2 take their gate bias from one node fed by two matched reference diodes, so a mismatch in the reference moves both currents alike.
 
-The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads with a pole near 60 MHz.
+The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads (3.6 kohm, 55 fF) with a pole near 55 MHz.
 
 During trim the logic steps the code, resets the envelope detector for one cycle, waits 8 cycles and counts three comparator decisions. The datasheet (doc/datasheet.md) gives the tester's procedure, the scan word and the reload of a stored code after reset.
 
