@@ -18,29 +18,29 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit eaa797f (`.ci/run`, `signoff run signoff/rivtoll.toml`). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit b400ceb (`.ci/run`, `signoff run signoff/rivtoll.toml`). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
-| Conversion gain | >= 24 dB | 30.1 dB | 25.2 dB | 30.9 dB | 32.8 dB | extracted, chain |
-| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | 24.97, 25.46 dB | | | extracted, chain |
+| Conversion gain | >= 24 dB | 30.2 dB | 25.3 dB | 31.0 dB | 33.0 dB | extracted, chain |
+| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | 25.10, 25.58 dB | | | extracted, chain |
 | Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | extracted, chain |
 | S11 at 5.8 GHz | <= -7 dB | -23.1 dB | -23.4 dB | -21.9 dB | -21.9 dB | extracted, s11 |
 | Supply power at 1.2 V | <= 18 mW | 10.3 mW | | | | extracted, power |
-| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0015 | 0.0018 | 0.0020 | 0.0020 | extracted, stability |
+| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0013 | 0.0017 | 0.0018 | 0.0015 | extracted, stability |
 | Balun imbalance | <= 1 dB | 0.27 dB | 0.31 dB | 0.37 dB | 0.26 dB | extracted, balun |
 | Balun phase error | <= 10 deg | 6.6 deg | 8.4 deg | 6.0 deg | 5.6 deg | extracted, balun |
-| Balun imbalance, worst of 30 mismatch samples | <= 1 dB | 0.41 dB | 0.43 dB | 0.53 dB | 0.41 dB | extracted, balun |
-| Balun phase error, worst of 30 mismatch samples | <= 10 deg | 7.0 deg | 9.0 deg | 6.5 deg | 6.0 deg | extracted, balun |
-| Gain drop at -31.5 dBm | <= 1 dB | 0.28 dB | 0.13 dB | 0.38 dB | 0.45 dB | model, chain |
-| Model against transistors | <= 1 dB | 0.44 dB | 0.35 dB | 0.48 dB | 0.64 dB | model and extracted, chain |
+| Balun imbalance, worst of 30 mismatch samples | <= 1 dB | 0.41 dB | | | | extracted, balun |
+| Balun phase error, worst of 30 mismatch samples | <= 10 deg | 7.0 deg | | | | extracted, balun |
+| Gain drop at -31.5 dBm | <= 1 dB | 0.26 dB | 0.12 dB | 0.37 dB | 0.42 dB | model, chain |
+| Model against transistors | <= 1 dB | 0.32 dB | 0.35 dB | 0.39 dB | 0.44 dB | model and extracted, chain |
 | Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0 dB | model with logic, trim |
-| Tone over the trip | 2 to 4 dB | 2.75 to 2.89 dB | 2.80 to 3.18 dB | 2.85 to 3.16 dB | 2.55 to 3.45 dB | model with logic, trim |
-| Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 4 | extracted, trim |
-| Closed trim loop, trim loss | <= 1 dB | 0.15 dB (code 6, best 7, window 3 to 8) | | | | extracted with logic, loop |
+| Tone over the trip | 2 to 4 dB | 2.52 to 3.41 dB | 2.65 to 3.46 dB | 3.19 to 3.48 dB | 3.15 to 3.30 dB | model with logic, trim |
+| Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 3 | extracted, trim |
+| Closed trim loop, trim loss | <= 1 dB | 0.18 dB (code 6, best 7, window 4 to 7) | | | | extracted with logic, loop |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL around the model, logic |
-| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.40 dB | 0.18 dB | 0.58 dB | 0.79 dB | extracted, chain |
-| Headroom, VDS - VDSAT (own row) | >= 50 mV | 72.8 mV | 64.4 mV | 60.2 mV | 34.0 mV (open) | extracted, headroom |
+| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.36 dB | 0.17 dB | 0.56 dB | 0.64 dB | extracted, chain |
+| Headroom, VDS - VDSAT (own row) | >= 50 mV | 92.9 mV | 65.8 mV | 70.8 mV | 63.3 mV | extracted, headroom |
 | LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.2 dB | 3.1 dB | 3.0 dB | extracted, noise |
 | Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.6 dB | 7.8 dB | 4.7 dB | 4.4 dB | estimate from .noise to the tank, mixer left out, noise |
 
@@ -50,7 +50,7 @@ Every figure below comes from the CI run on a clean clone of commit eaa797f (`.c
 
 M1 is an inductively degenerated common-source stage matched to 50 ohm, with a series MIM capacitor inside the macro, so that a DC-grounded antenna is safe. Its drain X is the source of the common-gate device M3 and drives the common-source device M2, whose gate is AC-coupled from X. The drain of M2 (node Y) is the source of the second common-gate device M4. Cc1 couples Y to the gate of M3 and Cc2 couples X to the gate of M4, so each common-gate device sees the difference of two nodes that swing in opposite directions, and M3 and M4 carry equal and opposite signal currents into equal rppd loads. M2 is as large as M1 and runs at twice the current of M4, so that Y swings as far as X and the body effect of M3 and M4 cancels. M1 and M2 take their gate bias from one node fed by two matched reference diodes, so a mismatch in the reference moves both currents alike.
 
-The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads (3.6 kohm, 55 fF) with a pole near 55 MHz.
+The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads (3.6 kohm with 55 fF) whose pole, with the IF load, sits near 55 MHz.
 
 During trim the logic steps the code, resets the envelope detector for one cycle, waits 8 cycles and counts three comparator decisions. The datasheet (doc/datasheet.md) gives the tester's procedure, the scan word and the reload of a stored code after reset.
 
@@ -103,7 +103,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | logic | command | self-checking Icarus testbench of rivtoll_trim around the model, with a reset test |
 | rf_core balance | deck | (rf_core.toml) the extracted core alone from 50 ohm through the coils into a load like the cascode stage's input, at tt, ss_hot and ff_cold |
 
-The CI run above (green, SIGNOFF OPEN) took 52 minutes on 8 cores, over the 30-minute aim: for its first 12 minutes it shared the machine with a `make crossings` run, and the loop bench, the longest single run, took most of the rest. The loop sets the wall time.
+The CI run above (green, SIGNOFF OPEN) took 2149 s (36 minutes) on 8 cores, over the 30-minute aim. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4.5 minutes into the run and took 28.5 minutes, and the planted faults ran after it for another 2.5 minutes. The same bench alone (`signoff sim signoff/rivtoll.toml loop --corner tt`, on a machine loaded by other runs) took 31 minutes. The extracted core has 116 MOS fingers where the schematic has a few multi-finger devices. Listing the loop first in signoff/rivtoll.toml did not make signoff start it first.
 
 ## Open items
 
