@@ -84,7 +84,7 @@ The second kept the first cut and made the quad gate bias follow the supply, wit
 
 ## Mixer quad at ff_cold, the third attempt
 
-With the cascode stage's degeneration at 12 ohm the quad kept 34.0 mV at ff_cold and the transconductor 36 mV, both under the 50 mV row (headroom bench, extracted core, commit 2005564). The headroom runs put the quad's minimum at the trough of the IF beat, 190 mV peak on each side at 33.1 dB of gain. In the operating point the quad carried 173 uA at ff_cold against 104 uA at tt, because the sense current that the bleed gives back grows 2.5 times from 1.08 V to 1.32 V, and the load's DC drop at ff_cold was 0.49 V. Scratch runs of the headroom deck with the mixer changed one size at a time (extracted core, ff_cold) gave: the sense mirror M22 at 5/6 of its width, quad 150 mV and transconductor 66 mV; at 11/12, 91 and 50 mV; a quad of twice the width with its LO capacitors scaled, -55 mV; R13 cut from 14.6 to 12 um (a lower LB), the transconductor 17 mV. With M22 at 5/6 the quad carries 124 uA at ff_cold and 50 uA at ss_hot, and the mixer's small-signal gain fell by 0.45 dB at ss_hot (we read it as the quad's lower gm leaving more of the RF current to the capacitance on its sources, which no run isolated), so the loads went from 3.2 to 3.6 kohm (rppd 13.8 um long), 15% more. On the extracted core (commit e0167a6, `signoff sim signoff/rivtoll.toml headroom --corner C` and `chain --corner tt,ss_hot,ss_cold,ff_cold`) the headroom is 81.3, 64.9, 69.7 and 62.9 mV at tt, ss_hot, ss_cold and ff_cold (worst device M2 of the mixer at ff_cold), conversion gain 25.42 dB at ss_hot (25.18 dB with the tank at -15%) and 33.10 dB at ff_cold, mixer_range 0.65 dB and compression 0.43 dB at ff_cold, every chain row met.
+With the cascode stage's degeneration at 12 ohm the quad kept 34.0 mV at ff_cold and the transconductor 36 mV, both under the 50 mV row (headroom bench, extracted core, commit 2005564). The headroom runs put the quad's minimum at the trough of the IF beat, 190 mV peak on each side at 33.1 dB of gain. In the operating point the quad carried 173 uA at ff_cold against 104 uA at tt, because the sense current that the bleed gives back grows 2.5 times from 1.08 V to 1.32 V, and the load's DC drop at ff_cold was 0.49 V. Scratch runs of the headroom deck with the mixer changed one size at a time (extracted core, ff_cold) gave: the sense mirror M22 at 5/6 of its width, quad 150 mV and transconductor 66 mV; at 11/12, 91 and 50 mV; a quad of twice the width with its LO capacitors scaled, -55 mV; R13 cut from 14.6 to 12 um (a lower LB), the transconductor 17 mV. With M22 at 5/6 the quad carries 124 uA at ff_cold and 50 uA at ss_hot, and the mixer's small-signal gain fell by 0.45 dB at ss_hot (most likely because the lower gm of the quad leaves more of the RF current to the capacitance on its sources; no run isolated this), so the loads went from 3.2 to 3.6 kohm (rppd 13.8 um long), 15% more. On the extracted core (commit e0167a6, `signoff sim signoff/rivtoll.toml headroom --corner C` and `chain --corner tt,ss_hot,ss_cold,ff_cold`) the headroom is 81.3, 64.9, 69.7 and 62.9 mV at tt, ss_hot, ss_cold and ff_cold (worst device M2 of the mixer at ff_cold), conversion gain 25.42 dB at ss_hot (25.18 dB with the tank at -15%) and 33.10 dB at ff_cold, mixer_range 0.65 dB and compression 0.43 dB at ff_cold, every chain row met.
 
 ## Cascode pair short of headroom with fast passives
 
