@@ -111,13 +111,13 @@ C {lab_pin.sym} 820 870 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 780 900 0 0 {name=l54 lab=BG}
 C {lab_pin.sym} 820 930 0 0 {name=l55 lab=QSP}
 C {lab_pin.sym} 820 900 0 0 {name=l56 lab=VDD}
-T {bleed, 0.5 mA, small drain on QSP} 840 945 0 0 0.2 0.2 {}
+T {bleed, 0.59 mA at tt, small drain on QSP} 840 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M8 l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1180 900 0 0 {name=l58 lab=BG}
 C {lab_pin.sym} 1220 930 0 0 {name=l59 lab=QSN}
 C {lab_pin.sym} 1220 900 0 0 {name=l60 lab=VDD}
-T {bleed, 0.5 mA, small drain on QSN} 1240 945 0 0 0.2 0.2 {}
+T {bleed, 0.59 mA at tt, small drain on QSN} 1240 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M14 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l61 lab=IBGM}
 C {lab_pin.sym} 1580 900 0 0 {name=l62 lab=IBGM}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 420 1770 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 380 1800 0 0 {name=l112 lab=SP}
 C {lab_pin.sym} 420 1830 0 0 {name=l113 lab=BG}
 C {lab_pin.sym} 420 1800 0 0 {name=l114 lab=VDD}
-T {5/6 of the sense current into BG: quad current 124 uA at ff_cold, not 173} 440 1845 0 0 0.2 0.2 {}
+T {5/6 of the sense current into BG, so the quad's 124 uA at ff_cold leaves it 50 mV} 440 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=M20 l=0.25u w=2.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 780 1800 0 0 {name=l116 lab=BG}
