@@ -7,7 +7,8 @@ vdrst drst 0 0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* trapezoidal, because gear damps the 5.8 GHz tanks and read the swing small (3.7 mV optimistic at ff_cold)
+option method=trap reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 

@@ -62,10 +62,11 @@ def main():
         corner, f"closed trim loop at {tone_dbm:.2f} dBm",
         {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 1, "code": 8},
         cosim_body(corner, tone_dbm),
-        # XSPICE bridges make ngspice use xtrtol (1) in place of trtol. With reltol=1e-3 and an
-        # xtrtol of 2 the IF is within 0.5 dB of a reltol=1e-4 run, well inside the 2 to 4 dB that
-        # the tone stands over the trip, in a third of the steps, which keeps CI under 30 minutes.
-        f"option method=gear reltol=1e-3 xtrtol=2\nsave v(soutl) v(donel) v(cmp)\ntran 5p {STOP_NS}n 0 8p\n"
+        # The trapezoidal rule, because gear damps the 5.8 GHz resonators (1.1 dB low on the IF
+        # at 8 ps). Steps of 12 ps read the IF 0.2 dB low (0.7 dB at worst) against 4 ps steps, in
+        # two thirds of the time of 8 ps steps. The error is inside the 2.5 to 3.5 dB that the tone
+        # stands over the trip, but it can latch one code lower than a fine run (6 against 7 at tt).
+        f"option method=trap reltol=1e-3 xtrtol=7\nsave v(soutl) v(donel) v(cmp)\ntran 5p {STOP_NS}n 0 12p\n"
         "wrdata loop.dat v(soutl) v(donel)",
     )
     chainlib.run_ngspice(corner, "loop", deck)

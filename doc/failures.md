@@ -89,3 +89,7 @@ With the cascode stage's degeneration at 12 ohm the quad kept 34.0 mV at ff_cold
 ## Cascode pair short of headroom with fast passives
 
 The crossings run of commit e0167a6 (`make crossings`, extracted core) left the cascode stage's pair M5 40.2 mV at ss_hot_bcs and 48.8 mV at ss_cold_bcs, with the tail M9 at 119 and 139 mV. The pair's gate bias is VDD less 50 uA through R4, so the pair's VDS follows the resistor corner and the tail takes what bcs resistors leave. R4 went from 9.5 to 10.6 um (0.28 V in place of 0.25 V), which moves about 20 mV from the tail to the pair: scratch headroom runs put the pair at 58 mV and the tail at 104 mV at ss_hot_bcs, and the headroom bench (extracted core, 4 corners, `signoff sim signoff/rivtoll.toml headroom`) gives pair and tail 91.5 and 72.3 mV at ss_hot, with the whole row at 92.85, 65.83, 70.82 and 63.29 mV at tt, ss_hot, ss_cold and ff_cold. The chain bench at the 4 corners with the tank centred gives 25.34 dB at ss_hot, 0.08 dB under the run before the change.
+
+## Transients at 5.8 GHz read low with gear
+
+Every transient with the tank or the input match in it ran with ngspice's gear method and steps of at most 8 ps, about 22 steps to an RF period. Gear damps a lightly damped resonance at that step (its own loss is like a parallel Q of about 100 at 8 ps), so the tanks lost amplitude that the circuit does not lose. The chain bench's transient at ss_hot gave 25.34 dB of conversion gain, where the same deck gave 26.38 dB with gear at 2 ps and reltol=1e-4, 26.39 dB with the trapezoidal rule at 4 ps and 26.29 dB with the trapezoidal rule at 8 ps. The mixer run lost 0.16 dB (7.58 dB against 7.77 dB at 4 ps), and the headroom deck at ff_cold was 3.7 mV optimistic (63.29 mV against 59.72 mV with gear at 2 ps and 59.40 mV with the trapezoidal rule at 2.5 ps). The loop deck at tt with gear at 8 ps read the IF 1.1 dB low (1.8 dB at worst) against gear at 4 ps with reltol=1e-4, and latched code 6 with the window 4 to 7, where the fine run latched 7 with the window 4 to 9. The chain, mixer and headroom runs now use the trapezoidal rule at their old steps, and the loop uses it at 12 ps, which reads the IF 0.2 dB low (0.7 dB at worst) and latches code 6 with the window 4 to 8 in 1117 s, against 1653 s at 8 ps and 1886 s for the gear deck on the same loaded machine. These were scratch runs of the decks that the CI run of commit b400ceb wrote (extracted core), each in its own folder with one thread.
