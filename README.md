@@ -103,6 +103,8 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | logic | command | self-checking Icarus testbench of rivtoll_trim around the model, with a reset test |
 | rf_core balance | deck | (rf_core.toml) the extracted core alone from 50 ohm through the coils into a load like the cascode stage's input, at tt, ss_hot and ff_cold |
 
+The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
+
 The CI run above (green, SIGNOFF OPEN) took 2149 s (36 minutes) on 8 cores, over the 30-minute aim. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4.5 minutes into the run and took 28.5 minutes, and the planted faults ran after it for another 2.5 minutes. The same bench alone (`signoff sim signoff/rivtoll.toml loop --corner tt`, on a machine loaded by other runs) took 31 minutes. The extracted core has 116 MOS fingers where the schematic has a few multi-finger devices. Listing the loop first in signoff/rivtoll.toml did not make signoff start it first.
 
 ## Open items
