@@ -18,12 +18,12 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit b400ceb (`.ci/run`, `signoff run signoff/rivtoll.toml`). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit 26af087 (`.ci/run`, `signoff run signoff/rivtoll.toml`). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
-| Conversion gain | >= 24 dB | 30.2 dB | 25.3 dB | 31.0 dB | 33.0 dB | extracted, chain |
-| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | 25.10, 25.58 dB | | | extracted, chain |
+| Conversion gain | >= 24 dB | 31.1 dB | 26.3 dB | 32.0 dB | 33.9 dB | extracted, chain |
+| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | 26.09, 26.51 dB | | | extracted, chain |
 | Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | extracted, chain |
 | S11 at 5.8 GHz | <= -7 dB | -23.1 dB | -23.4 dB | -21.9 dB | -21.9 dB | extracted, s11 |
 | Supply power at 1.2 V | <= 18 mW | 10.3 mW | | | | extracted, power |
@@ -32,15 +32,15 @@ Every figure below comes from the CI run on a clean clone of commit b400ceb (`.c
 | Balun phase error | <= 10 deg | 6.6 deg | 8.4 deg | 6.0 deg | 5.6 deg | extracted, balun |
 | Balun imbalance, worst of 30 mismatch samples | <= 1 dB | 0.41 dB | | | | extracted, balun |
 | Balun phase error, worst of 30 mismatch samples | <= 10 deg | 7.0 deg | | | | extracted, balun |
-| Gain drop at -31.5 dBm | <= 1 dB | 0.26 dB | 0.12 dB | 0.37 dB | 0.42 dB | model, chain |
-| Model against transistors | <= 1 dB | 0.32 dB | 0.35 dB | 0.39 dB | 0.44 dB | model and extracted, chain |
-| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0 dB | model with logic, trim |
-| Tone over the trip | 2 to 4 dB | 2.52 to 3.41 dB | 2.65 to 3.46 dB | 3.19 to 3.48 dB | 3.15 to 3.30 dB | model with logic, trim |
+| Gain drop at -31.5 dBm | <= 1 dB | 0.27 dB | 0.12 dB | 0.38 dB | 0.44 dB | model, chain |
+| Model against transistors | <= 1 dB | 0.44 dB | 0.44 dB | 0.47 dB | 0.30 dB | model and extracted, chain |
+| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0 to 0.04 dB | model with logic, trim |
+| Tone over the trip | 2 to 4 dB | 2.56 to 2.68 dB | 2.62 to 3.45 dB | 2.63 to 3.48 dB | 3.28 to 3.43 dB | model with logic, trim |
 | Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 3 | extracted, trim |
-| Closed trim loop, trim loss | <= 1 dB | 0.18 dB (code 6, best 7, window 4 to 7) | | | | extracted with logic, loop |
+| Closed trim loop, trim loss | <= 1 dB | 0.18 dB (code 6, best 7, window 4 to 8) | | | | extracted with logic, loop |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL around the model, logic |
-| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.36 dB | 0.17 dB | 0.56 dB | 0.64 dB | extracted, chain |
-| Headroom, VDS - VDSAT (own row) | >= 50 mV | 92.9 mV | 65.8 mV | 70.8 mV | 63.3 mV | extracted, headroom |
+| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.39 dB | 0.18 dB | 0.61 dB | 0.69 dB | extracted, chain |
+| Headroom, VDS - VDSAT (own row) | >= 50 mV | 80.9 mV | 58.1 mV | 60.5 mV | 59.9 mV | extracted, headroom |
 | LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.2 dB | 3.1 dB | 3.0 dB | extracted, noise |
 | Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.6 dB | 7.8 dB | 4.7 dB | 4.4 dB | estimate from .noise to the tank, mixer left out, noise |
 
@@ -105,7 +105,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 
-The CI run above (green, SIGNOFF OPEN) took 2149 s (36 minutes) on 8 cores, over the 30-minute aim. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4.5 minutes into the run and took 28.5 minutes, and the planted faults ran after it for another 2.5 minutes. The same bench alone (`signoff sim signoff/rivtoll.toml loop --corner tt`, on a machine loaded by other runs) took 31 minutes. The extracted core has 116 MOS fingers where the schematic has a few multi-finger devices. Listing the loop first in signoff/rivtoll.toml did not make signoff start it first.
+The CI run above (green, SIGNOFF OPEN) took 1520 s (25 minutes) on 8 cores. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 18 minutes, and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9).
 
 ## Open items
 

@@ -36,7 +36,7 @@ In transients of the mixer cell alone (tank-like source, LO from 50 ohm) the fir
 
 ## Slow closed-loop transient
 
-The first run of the loop bench at tt had not finished after 75 minutes. Any XSPICE bridge in a deck makes ngspice tighten its truncation tolerance (its own xtrtol of 1 in place of trtol of 7), which doubled the time points, and reltol=1e-4 doubled them again. With reltol=1e-3 the loop took 26 minutes in the CI run of commit eeeee0e, which with the planted faults made CI 32 minutes. It now runs with reltol=1e-3 and an XSPICE tolerance (xtrtol) of 2, which keeps the IF amplitude within 0.5 dB of a reltol=1e-4 run in a third of the steps. A loose reltol with the normal trtol of 7 was 1 dB low on the IF, so the chain transients use reltol=1e-3 with trtol=1 (0.2 dB).
+The first run of the loop bench at tt had not finished after 75 minutes. Any XSPICE bridge in a deck makes ngspice tighten its truncation tolerance (its own xtrtol of 1 in place of trtol of 7), which doubled the time points, and reltol=1e-4 doubled them again. With reltol=1e-3 the loop took 26 minutes in the CI run of commit eeeee0e, which with the planted faults made CI 32 minutes. It then ran with reltol=1e-3 and an XSPICE tolerance (xtrtol) of 2, which kept the IF amplitude within 0.5 dB of a reltol=1e-4 run in a third of the steps. A loose reltol with the normal trtol of 7 was 1 dB low on the IF, so the chain transients took reltol=1e-3 with trtol=1 (0.2 dB). Every one of these runs used gear, which itself read the IF about 1 dB low, as the note on gear below records, and the loop now runs on the trapezoidal rule at 12 ps steps (18 minutes in the CI run of commit 26af087).
 
 ## Detector trip taken before the decisions
 
