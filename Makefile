@@ -7,8 +7,14 @@ NETLISTS := $(LEAVES:%=build/%.spice) build/rf_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout test plots crossings clean
-all: netlists layout
+.PHONY: all deps netlists layout test plots crossings clean
+all: deps netlists layout
+
+# Python packages that the benches, tests and plots import, installed only where missing
+PIP_INSTALL := -m pip install --quiet --no-cache-dir --disable-pip-version-check
+deps:
+	@python3 -c 'import numpy, pytest, klayout.db' 2>/dev/null || python3 $(PIP_INSTALL) numpy pytest klayout
+	@$(KLAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || $(KLAYOUT_PYTHON) $(PIP_INSTALL) klayout
 
 netlists: $(NETLISTS)
 
@@ -19,7 +25,7 @@ build/rf_core.spice: spice/rf_core.spice build/lna_input.spice build/balun.spice
 # drawn core: Magic in batch, then the resistor marks that Magic leaves out
 layout: build/layout/rf_core.gds
 
-build/layout/rf_core.gds: layout/rf_core.tcl layout/mark_resistors.py
+build/layout/rf_core.gds: layout/rf_core.tcl layout/mark_resistors.py | deps
 	@mkdir -p build/layout
 	@# the generators draw over any cell already on disk, so start from an empty folder
 	rm -f build/layout/*.mag build/layout/*.gds
@@ -44,7 +50,7 @@ build/%.spice: xschem/%.sch
 
 # datasheet plots, committed with their generator
 plots: all
-	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 $(PIP_INSTALL) matplotlib
 	python3 tools/plots.py
 
 # each block's shortest bench and the chain at the crossings of the ranges, outside CI

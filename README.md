@@ -73,7 +73,7 @@ Leaf cells are netlisted by `make` into build/. The kit's sg13_lv subcircuit com
 
 ## Set-up and commands
 
-The project needs ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, make, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, make, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. `make` installs the Python packages that the benches, tests and plots import (NumPy, pytest, KLayout's module, and matplotlib for `make plots`) from PyPI where they are missing. It also needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Run the chain at typical and print its figures:
 
@@ -83,7 +83,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
     make test
 
-`.ci/run` installs the Python packages, builds everything and runs `make test`. `make plots` redraws doc/tank_gain.png with tools/plots.py, and `klayout -b -r tools/layout_png.py` redraws doc/rf_core_layout.png after `make layout`.
+`.ci/run` checks the tools, then runs `make deps`, `make all` and `make test`. `make plots` redraws doc/tank_gain.png with tools/plots.py, and `klayout -b -r tools/layout_png.py` redraws doc/rf_core_layout.png after `make layout`.
 
 `make crossings` runs s11, balun, stability, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It takes about 30 minutes on 8 cores and is not part of CI.
 
