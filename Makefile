@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/%.spice) build/rf_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout test plots crossings clean
+.PHONY: all deps netlists layout test plots crossings model-drop clean
 all: deps netlists layout
 
 # Python packages that the benches, tests and plots import, installed only where missing
@@ -60,6 +60,12 @@ CROSSING_RUN := signoff sim benches/crossings.toml s11 balun stability headroom 
 crossings: all
 	status=0; $(CROSSING_RUN) || status=$$?; \
 	python3 tools/crossings.py build/crossings "$(CROSSING_RUN)" $$status doc/crossings.md && exit $$status
+
+# the model's gain drop at -31.5 dBm against one chain transient a corner, outside CI
+DROP_RUN := signoff sim benches/model_drop.toml drop --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/model_drop
+model-drop: all
+	$(DROP_RUN)
+	python3 tools/model_drop.py build/model_drop "$(DROP_RUN)" doc/model_drop.md
 
 clean:
 	rm -rf build

@@ -11,21 +11,8 @@ from chainlib import MeasureError
 def main():
     corner = chainlib.Corner()
 
-    # model parameters from block runs at this corner
-    tank_db = chainlib.ac_gains(corner)
-    best = measure.best_code(tank_db)
-    small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
-    large = measure.available_voltage(-31.5) * 10 ** (tank_db[best] / 20)
-    mixer_db = chainlib.mixer_gain(corner, small)
-    mixer_drop = mixer_db - chainlib.mixer_gain(corner, large)
-    range_drop = mixer_db - chainlib.mixer_gain(corner, 1.5 * large)
-    rf_drop = chainlib.rf_compression(corner, best)
-    trip_mv, _ = chainlib.detector_trip(corner)
-    gains = [g + mixer_db for g in tank_db]
-    linear_mv = measure.available_voltage(-31.5) * 10 ** (gains[best] / 20) * 1e3
-    limit_mv = chainlib.limit_for(rf_drop + mixer_drop, linear_mv)
-    params = corner.folder / "model.par"
-    chainlib.write_model_params(params, gains, trip_mv, chainlib.DETECTOR_TAU_NS, limit_mv)
+    model = chainlib.chain_model(corner)
+    best, gains, trip_mv, params = model["best"], model["gains"], model["trip_mv"], model["params"]
     search = chainlib.tone_search(corner, params)
     code = search["code"]
 
@@ -47,13 +34,17 @@ def main():
     print(f"best_code = {best}")
     print(f"tone_dbm = {search['tone_dbm']:.2f}")
     print(f"trip_mv = {trip_mv:.2f}")
-    print(f"mixer_gain_db = {mixer_db:.3f}")
-    print(f"rf_drop_db = {rf_drop:.3f}")
-    print(f"mixer_drop_db = {mixer_drop:.3f}")
-    print(f"mixer_range_drop_db = {range_drop:.3f}")
+    print(f"mixer_gain_db = {model['mixer_db']:.3f}")
+    print(f"rf_drop_db = {model['rf_drop']:.3f}")
+    print(f"mixer_drop_db = {model['mixer_drop']:.3f}")
+    print(f"mixer_range_drop_db = {model['range_drop']:.3f}")
     print(f"conv_gain_db = {conv_gain:.3f}")
     print(f"detect_errors = {errors}")
     print(f"compression_db = {search['compression_db']:.3f}")
+    print(f"model_imbalance_db = {model['balance'][0]:.3f}")
+    print(f"model_phase_error_deg = {model['balance'][1]:.2f}")
+    print(f"model_noise_nv = {model['noise_nv']:.4f}")
+    print(f"model_noise_mv = {search['noise_mv']:.4f}")
     print(f"model_error_db = {abs(model_db - conv_gain):.3f}")
 
 

@@ -150,12 +150,39 @@ def ac_gains(corner):
 DETECTOR_TAU_NS = 1.0
 
 
-def write_model_params(path, gains_db, trip_mv, tau_ns, limit_mv, latch_ns=1.0):
+# IF noise bandwidth into the detector: the mixer load's 55 MHz pole, times pi/2
+IF_NOISE_MHZ = 86.0
+
+
+def write_model_params(path, gains_db, trip_mv, tau_ns, limit_mv, balance=(0.0, 0.0), noise_nv=0.0,
+                       latch_ns=1.0):
+    """The model's parameter file, one value a line with its unit."""
     if len(gains_db) != 16:
         raise MeasureError("model needs 16 gains")
-    lines = [f"{trip_mv:.6g} {tau_ns:.6g} {limit_mv:.6g} {latch_ns:.6g}"]
-    lines.append(" ".join(f"{g:.6g}" for g in gains_db))
-    Path(path).write_text("\n".join(lines) + "\n")
+    values = [
+        ("trip_mv", trip_mv, "mV"), ("tau_ns", tau_ns, "ns"), ("limit_mv", limit_mv, "mV"),
+        ("latch_ns", latch_ns, "ns"), ("imbalance_db", balance[0], "dB"),
+        ("phase_error_deg", balance[1], "deg"), ("noise_nv", noise_nv, "nV/rtHz"),
+        ("noise_mhz", IF_NOISE_MHZ, "MHz"),
+    ]
+    values += [(f"gain_db_{code}", gain, "dB") for code, gain in enumerate(gains_db)]
+    Path(path).write_text("".join(f"{name} {value:.6g} {unit}\n" for name, value, unit in values))
+
+
+def balun_balance(corner):
+    """Imbalance (dB) and phase error (deg) of the balun's outputs, from the balun deck."""
+    run_bench_deck(corner, "balun", project_file("benches/balun.sp").split("\n", 1)[1])
+    v = measure.parse_figures((corner.folder / "balun.log").read_text(), ["vp_re", "vp_im", "vn_re", "vn_im"])
+    return measure.balance(complex(v["vp_re"], v["vp_im"]), complex(v["vn_re"], v["vn_im"]))
+
+
+def input_noise_nv(corner):
+    """Noise of the RF part up to the tank, referred to the available source voltage, in
+    nV/sqrt(Hz), from the noise deck's .noise (the mixer's own noise is left out)."""
+    run_bench_deck(corner, "noise", project_file("benches/noise.sp").split("\n", 1)[1])
+    v = measure.parse_figures((corner.folder / "noise.log").read_text(), ["tank_inoise"])
+    # ngspice refers it to the source EMF, which is twice the available voltage
+    return v["tank_inoise"] / 2 * 1e9
 
 
 def tone_search(corner, params_path, probe=None):
@@ -179,7 +206,7 @@ def tone_search(corner, params_path, probe=None):
     if probe:
         return measure.parse_figures(run.stdout, ["model_gain_db"])["model_gain_db"]
     integers = ["valid", "code", "first", "last", "best"]
-    reals = ["tone_dbm", "tone_margin_db", "compression_db"]
+    reals = ["tone_dbm", "tone_margin_db", "compression_db", "noise_mv"]
     values = measure.parse_figures(run.stdout, integers + reals)
     return {key: (int(v) if key in integers else v) for key, v in values.items()}
 
@@ -292,8 +319,33 @@ def linear_model(corner):
     trip_mv, _ = detector_trip(corner)
     gains = [g + mixer_db for g in tank_db]
     params = corner.folder / "model.par"
-    write_model_params(params, gains, trip_mv, DETECTOR_TAU_NS, 1e6)
+    write_model_params(params, gains, trip_mv, DETECTOR_TAU_NS, 1e6, balun_balance(corner), input_noise_nv(corner))
     return tank_db, best, gains, trip_mv, params
+
+
+def chain_model(corner):
+    """Model parameters from block runs at this corner: tank gain per code (AC), the mixer's
+    gain and drop, the RF part's drop and the detector's trip (transients), the balun's balance
+    (AC) and the input noise (.noise)."""
+    tank_db = ac_gains(corner)
+    best = measure.best_code(tank_db)
+    small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
+    large = measure.available_voltage(-31.5) * 10 ** (tank_db[best] / 20)
+    mixer_db = mixer_gain(corner, small)
+    mixer_drop = mixer_db - mixer_gain(corner, large)
+    range_drop = mixer_db - mixer_gain(corner, 1.5 * large)
+    rf_drop = rf_compression(corner, best)
+    trip_mv, _ = detector_trip(corner)
+    gains = [g + mixer_db for g in tank_db]
+    linear_mv = measure.available_voltage(-31.5) * 10 ** (gains[best] / 20) * 1e3
+    limit_mv = limit_for(rf_drop + mixer_drop, linear_mv)
+    balance = balun_balance(corner)
+    noise_nv = input_noise_nv(corner)
+    params = corner.folder / "model.par"
+    write_model_params(params, gains, trip_mv, DETECTOR_TAU_NS, limit_mv, balance, noise_nv)
+    return {"tank_db": tank_db, "best": best, "gains": gains, "trip_mv": trip_mv, "params": params,
+            "mixer_db": mixer_db, "mixer_drop": mixer_drop, "range_drop": range_drop, "rf_drop": rf_drop,
+            "balance": balance, "noise_nv": noise_nv}
 
 
 def rf_deck(corner, code, dbm):

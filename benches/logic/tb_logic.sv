@@ -88,13 +88,15 @@ module tb_logic;
   endtask
 
   task automatic set_tank(input real peak, input real q, input real tone_db, input real wrong_ns,
-                          input real latch_ns);
+                          input real latch_ns, input real noise_nv = 0.0);
     for (int c = 0; c < 16; c++) model.gain_db[c] = 30.0 - tank_loss_db(c, peak, q);
     model.trip_mv = 120.0;
     model.tau_ns = 10.0;
     model.limit_mv = 1.0e6;
     model.latch_ns = latch_ns > 0.0 ? latch_ns : 1.0;
     model.wrong_before_ns = wrong_ns;
+    model.noise_nv = noise_nv;
+    model.noise_mhz = 86.0;
     // tone_db above the trip at the continuous peak, where the gain is 30 dB
     model.tone_dbm = 30.0 + 10.0 * $log10(((model.trip_mv * 10.0 ** (tone_db / 20.0) /
                      10.0 ** (30.0 / 20.0)) / 1.0e3) ** 2 / 100.0);
@@ -116,14 +118,15 @@ module tb_logic;
 
   // one window case: expected window, latched code, scan word and loss
   task automatic window_case(input [8*40-1:0] name, input real peak, input real q,
-                             input real tone_db, input real wrong_ns, input real latch_ns);
+                             input real tone_db, input real wrong_ns, input real latch_ns,
+                             input real noise_nv);
     logic done;
     logic [12:0] word;
     int first, last, best, expected;
     real loss;
     int errors;
 
-    set_tank(peak, q, tone_db, wrong_ns, latch_ns);
+    set_tank(peak, q, tone_db, wrong_ns, latch_ns, noise_nv);
     errors = failures;
 
     first = -1;
@@ -172,7 +175,7 @@ module tb_logic;
   initial begin
     int fd, n;
     reg [8*40-1:0] name;
-    real peak, q, tone_db, wrong_ns, latch_ns;
+    real peak, q, tone_db, wrong_ns, latch_ns, noise_nv;
     logic done;
     logic [12:0] word, stored;
 
@@ -182,8 +185,8 @@ module tb_logic;
     fd = $fopen("tests/cases/logic_cases.txt", "r");
     if (fd == 0) $fatal(1, "tests/cases/logic_cases.txt missing");
     while (!$feof(fd)) begin
-      n = $fscanf(fd, "%s %f %f %f %f %f\n", name, peak, q, tone_db, wrong_ns, latch_ns);
-      if (n == 6) window_case(name, peak, q, tone_db, wrong_ns, latch_ns);
+      n = $fscanf(fd, "%s %f %f %f %f %f %f\n", name, peak, q, tone_db, wrong_ns, latch_ns, noise_nv);
+      if (n == 7) window_case(name, peak, q, tone_db, wrong_ns, latch_ns, noise_nv);
       else if (n > 0) $fatal(1, "tests/cases/logic_cases.txt: unreadable line");
     end
     $fclose(fd);

@@ -92,6 +92,7 @@ module tb_search;
     $display("best = %0d", best);
     $display("tone_margin_db = %0.3f", 20.0 * $log10(model.if_mv(model.tone_dbm, best) / model.trip_mv));
     $display("compression_db = %0.3f", model.compression_db(-31.5, -60.0, word[11:8]));
+    $display("noise_mv = %0.4f", model.noise_rms_mv(best));
     $finish;
   end
 

@@ -62,7 +62,7 @@ During trim the logic steps the code, resets the envelope detector for one cycle
 | spice/ | rf_core (lna_input and balun, the drawn core), coil, rivtoll_fe (the chain with its coils) |
 | layout/ | rf_core.tcl (the Magic script of the core) and the EXTBlock marker step |
 | rtl/rivtoll_trim.sv | trim state machine and scan register |
-| model/rivtoll_model.sv | real-number model of the chain for the trim search |
+| model/rivtoll_model.sv | real-number model of the chain (gain per code, balun balance, compression, detector, noise) for the trim search and the logic bench |
 | benches/ | ngspice decks, the command benches, the logic testbench and the measurements |
 | signoff/ | rivtoll.toml (the chain), rf_core.toml (the drawn core alone), the locked limits and the pending list |
 | tests/ | tests of the measurements, test cases and planted faults |
@@ -84,6 +84,8 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
     make test
 
 `.ci/run` checks the tools, then runs `make deps`, `make all` and `make test`. `make plots` redraws doc/tank_gain.png with tools/plots.py, and `klayout -b -r tools/layout_png.py` redraws doc/rf_core_layout.png after `make layout`.
+
+`make model-drop` runs the drop bench of benches/model_drop.toml at the four corners, the whole chain on transistors at -60 and -31.5 dBm against the model's gain drop, and writes doc/model_drop.md. It takes about 10 minutes on 4 cores and is not part of CI.
 
 `make crossings` runs s11, balun, stability, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It takes about 30 minutes on 8 cores and is not part of CI.
 

@@ -10,5 +10,8 @@
 | tone_db | test tone above the comparator trip at the peak, dB |
 | wrong_ns | comparator decisions taken sooner than this after the detector reset are inverted |
 | latch_ns | comparator clock to latch output, ns (0 takes the default of 1 ns) |
+| noise_nv | the chain's input noise density referred to the available source voltage, nV/sqrt(Hz), added to every decision from the model's seeded sequence (0 for none) |
 
 The tank gain per code follows a parallel resonance at 5.8 GHz with one unit of the cap bank at 4.5% of the resonating capacitance. `logic_misses.txt` lists the cases that are known to miss, with the reason; they are printed as misses and do not count as failures.
+
+The noise cases use 0.857 nV/sqrt(Hz), the figure that the trim bench's model parameters held at tt (`signoff sim signoff/rivtoll.toml trim --corner tt --at tank_shift=0`, commit a33ba1e with the model's noise added, extracted core), at the tone the datasheet's procedure sets.
