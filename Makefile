@@ -42,8 +42,12 @@ build/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# datasheet plots, committed with their generator
-plots: all
+# the drawn core as signoff extracts it, for the datasheet plots
+build/extracted/rf_core.spice: build/layout/rf_core.gds build/rf_core.spice signoff/rf_core.toml
+	signoff extract signoff/rf_core.toml rf_core
+
+# datasheet plots, committed with their generator; the first run adds the chain bench at tt (about 6 minutes)
+plots: all build/extracted/rf_core.spice
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 tools/plots.py
 

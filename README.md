@@ -83,7 +83,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
     make test
 
-`.ci/run` installs the Python packages, builds everything and runs `make test`. `make plots` redraws doc/tank_gain.png with tools/plots.py, and `klayout -b -r tools/layout_png.py` redraws doc/rf_core_layout.png after `make layout`.
+`.ci/run` installs the Python packages, builds everything and runs `make test`. `make plots` redraws the datasheet plots with tools/plots.py at tt (gain per code, S11, balun balance over 30 mismatch samples and noise figure on the extracted core, and compression from the model) and lists the run behind each in doc/plots.md. Its first run adds the chain bench at tt for the model's parameters, which takes about 6 minutes. `klayout -b -r tools/layout_png.py` redraws doc/rf_core_layout.png after `make layout`.
 
 `make crossings` runs s11, balun, stability, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It takes about 30 minutes on 8 cores and is not part of CI.
 
