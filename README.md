@@ -83,7 +83,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
     make test
 
-`.ci/run` checks the tools, then runs `make deps`, `make all` and `make test`. `make plots` redraws doc/tank_gain.png with tools/plots.py, and `klayout -b -r tools/layout_png.py` redraws doc/rf_core_layout.png after `make layout`.
+`.ci/run` checks the tools, then runs `make deps`, `make all` and `make test`. `make plots` redraws the datasheet plots with tools/plots.py at tt (gain per code, S11, balun balance over 30 mismatch samples and noise figure on the extracted core, and compression from the model) and lists the run behind each in doc/plots.md. Its first run adds the chain bench at tt for the model's parameters, which takes about 6 minutes. `klayout -b -r tools/layout_png.py` redraws doc/rf_core_layout.png after `make layout`.
 
 `make model-drop` runs the drop bench of benches/model_drop.toml at the four corners, the whole chain on transistors at -60 and -31.5 dBm against the model's gain drop, and writes doc/model_drop.md. It takes about 10 minutes on 4 cores and is not part of CI.
 
