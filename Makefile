@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/%.spice) build/rf_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout test plots crossings clean
+.PHONY: all netlists layout test plots crossings flow clean
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -54,6 +54,10 @@ CROSSING_RUN := signoff sim benches/crossings.toml s11 balun stability headroom 
 crossings: all
 	status=0; $(CROSSING_RUN) || status=$$?; \
 	python3 tools/crossings.py build/crossings "$(CROSSING_RUN)" $$status doc/crossings.md && exit $$status
+
+# the trim logic through the stock OpenROAD flow to a routed block, apart from all
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
