@@ -12,3 +12,5 @@
 | latch_ns | comparator clock to latch output, ns (0 takes the default of 1 ns) |
 
 The tank gain per code follows a parallel resonance at 5.8 GHz with one unit of the cap bank at 4.5% of the resonating capacitance. `logic_misses.txt` lists the cases that are known to miss, with the reason; they are printed as misses and do not count as failures.
+
+The `flow_*` files are made-up excerpts of the flow's reports for `tests/test_flowreport.py`. `flow_sta_slow.rpt` and `flow_sta_fast.rpt` are OpenSTA corner reports (the fast one with a hold violation), `flow_sta_garbled.rpt` is one whose timer never read its Liberty, and `flow_route.log` with `flow_route_drc.rpt` is a detailed route that ended with 2 violations.
