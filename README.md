@@ -62,6 +62,7 @@ During trim the logic steps the code, resets the envelope detector for one cycle
 | spice/ | rf_core (lna_input and balun, the drawn core), coil, rivtoll_fe (the chain with its coils) |
 | layout/ | rf_core.tcl (the Magic script of the core) and the EXTBlock marker step |
 | rtl/rivtoll_trim.sv | trim state machine and scan register |
+| flow/ | ORFS configuration, SDC, track and routing settings and run script of rivtoll_trim |
 | model/rivtoll_model.sv | real-number model of the chain for the trim search |
 | benches/ | ngspice decks, the command benches, the logic testbench and the measurements |
 | signoff/ | rivtoll.toml (the chain), rf_core.toml (the drawn core alone), the locked limits and the pending list |
@@ -73,7 +74,7 @@ Leaf cells are netlisted by `make` into build/. The kit's sg13_lv subcircuit com
 
 ## Set-up and commands
 
-The project needs ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, make, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and OpenSTA, make, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Run the chain at typical and print its figures:
 
@@ -84,6 +85,8 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
     make test
 
 `.ci/run` installs the Python packages, builds everything and runs `make test`. `make plots` redraws doc/tank_gain.png with tools/plots.py, and `klayout -b -r tools/layout_png.py` redraws doc/rf_core_layout.png after `make layout`.
+
+`make flow` takes rivtoll_trim through the stock ORFS flow for ihp-sg13g2 to a routed block in build/flow, in about 2 minutes on 2 cores. It is not part of `make all`. The flow bench runs it again in its own folder.
 
 `make crossings` runs s11, balun, stability, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It takes about 30 minutes on 8 cores and is not part of CI.
 
@@ -101,6 +104,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | trim | command | tank gain per code with the tank shifted by -15%, 0 and +15% (AC only), then the tone search and trim through the model |
 | loop | command | 3.3 us closed-loop transient at tt with rivtoll_trim in ngspice's d_cosim, the code read back through SCAN_OUT |
 | logic | command | self-checking Icarus testbench of rivtoll_trim around the model, with a reset test |
+| flow | command | flow/run.sh, then OpenSTA on the routed netlist with the flow's parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, the detailed router's violations, and the reset test on the synthesised and routed netlists with the kit's cell models |
 | rf_core balance | deck | (rf_core.toml) the extracted core alone from 50 ohm through the coils into a load like the cascode stage's input, at tt, ss_hot and ff_cold |
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
