@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/%.spice) build/rf_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout test plots crossings model-drop clean
+.PHONY: all deps netlists layout test plots crossings model-drop flow clean
 all: deps netlists layout
 
 # Python packages that the benches, tests and plots import, installed only where missing
@@ -70,6 +70,10 @@ DROP_RUN := signoff sim benches/model_drop.toml drop --corner tt,ss_hot,ss_cold,
 model-drop: all
 	$(DROP_RUN)
 	python3 tools/model_drop.py build/model_drop "$(DROP_RUN)" doc/model_drop.md
+
+# the trim logic through the stock OpenROAD flow to a routed block, apart from all
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
