@@ -2,6 +2,16 @@
 
 rivtoll is a 5.8 GHz receive front-end hard macro in IHP SG13G2 for the toll-collection unit of a car. It takes a single-ended antenna to a 10 MHz differential IF with no off-chip balun. The RF tank is centred in production by an on-chip trim, and the host writes the stored code back after every reset.
 
+```
+RFIN -> input stage (M1, series MIM, Lg, Ls) -> balun (CG M3 / CS M2 / CG M4, Cc1 Cc2) -> OUTP, OUTN
+     -> cascode stage -> tank (2 x 1.46 nH coils) + 4-bit cap bank [CODE]
+     -> Gilbert mixer (LOP, LON at 5.79 GHz) -> IFP, IFN (10 MHz)
+IFP, IFN -> envelope detector -> comparator (ITH) -> rivtoll_trim (CLK, RST_N, TRIM_START, scan) -> CODE
+IBIAS -> bias of every stage
+```
+
+The input stage and the balun form the drawn core. The coils (Lg, Ls and the two tank coils) are not in the drawn core and are simulated as lumped models with a Q of 10.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -39,7 +49,7 @@ The tank is trimmed once, on the tester, with a 5.8 GHz tone at RFIN and the LO 
 4. While the valid bit is 0, raise the tone by 1 dB and repeat from step 2.
 5. At the first valid result, raise the tone by a further 2.5 dB and trim again. This result is the one stored.
 
-The first valid result comes with the tone 0 to 1 dB above the comparator's trip at the best code, so the stored trim is made 2.5 to 3.5 dB above it, 0.5 dB inside the specification's range of 2 to 4 dB at either end. In the trim bench at tt (`signoff sim signoff/rivtoll.toml trim --corner tt`, model with the trim logic on gains from the schematic, commit 6e66c19) the stored trim was made at -36.5 dBm, 2.58 to 2.73 dB above the trip with the tank shifted by -15%, 0 and +15%.
+The first valid result comes with the tone 0 to 1 dB above the comparator's trip at the best code, so the stored trim is made 2.5 to 3.5 dB above it, 0.5 dB inside the specification's range of 2 to 4 dB at either end. In the trim bench of the CI run of commit 26af087 (model with the trim logic, gains from the extracted core) the stored trim was made 2.56 to 3.48 dB above the trip over the four corners with the tank shifted by -15%, 0 and +15%, at -37.5 dBm at tt.
 
 A trim steps the code from 0 to 15, 15 clock cycles a code. The passing codes form a window, and the code latched is the middle of that window. A window that reaches code 0 is rounded down and one that reaches code 15 is rounded up. With no passing code the code returns to 8 and the valid bit stays 0.
 
@@ -60,4 +70,52 @@ A reset returns the code to 8, which can lose several dB of gain on a part whose
 
 ## Characteristics
 
-The figures are given in the README's table of results, each with the run that made it.
+Figures are from the CI run of commit 26af087 (`signoff run signoff/rivtoll.toml`) at the four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side.
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Conversion gain, 5.8 GHz to 10 MHz, trimmed code | 26.3 | 31.1 | 33.9 | dB | extracted |
+| Conversion gain at ss_hot, tank -15% and +15% | 26.09 | | 26.51 | dB | extracted |
+| S11 at 5.8 GHz | | -23.1 | -21.9 | dB | extracted |
+| Supply power at 1.2 V, LO drive excluded | | 10.3 | | mW | extracted |
+| Balun amplitude imbalance | | 0.27 | 0.37 | dB | extracted |
+| Balun phase error from 180 deg | | 6.6 | 8.4 | deg | extracted |
+| Balun imbalance, worst of 30 mismatch samples at tt | | | 0.41 | dB | extracted |
+| Balun phase error, worst of 30 mismatch samples at tt | | | 7.0 | deg | extracted |
+| Gain drop at -31.5 dBm against -60 dBm | | 0.27 | 0.44 | dB | model |
+| Mixer gain drop at 1.5 times its -31.5 dBm input | | 0.39 | 0.69 | dB | extracted |
+| Smallest VDS - VDSAT in the signal path at -31.5 dBm | 58.1 | 80.9 | | mV | extracted |
+| Ringing 2 to 3 ns after a current kick | | 0.0013 | 0.0018 | ratio | extracted |
+| LNA noise figure at 5.8 GHz | 3.0 | 3.8 | 5.2 | dB | extracted, .noise |
+| Front-end DSB noise figure to the tank, mixer left out | 4.4 | 5.6 | 7.8 | dB | extracted, .noise estimate |
+| Tone over the trip after the trim procedure | 2.56 | | 3.48 | dB | model with logic |
+| Trim loss against the best code, tank -15% to +15% | 0 | 0 | 0.04 | dB | model with logic |
+| Closed trim loop at tt, trim loss (code 6, best 7) | | 0.18 | | dB | extracted with logic |
+| Model against transistors on conversion gain | | 0.44 | 0.47 | dB | model and extracted |
+
+The trim logic was taken through the stock OpenROAD flow (`signoff sim signoff/rivtoll.toml flow`, commit 091efee). At 80 MHz with a 5% derate it has 1.72 ns of setup slack at the slow Liberty corner (1.08 V, 125 C) and 0.13 ns of hold slack at the fast one (1.32 V, -40 C), with no routing violation.
+
+## Curves
+
+These curves are at tt and were drawn by tools/plots.py (`make plots`), which lists the run behind each in doc/plots.md.
+
+![Gain to the tank per code](gain_per_code.png)
+
+![S11](s11.png)
+
+![Balun balance with 30 mismatch samples](balun_balance.png)
+
+![Compression from the model](compression.png)
+
+![Noise figure](noise_figure.png)
+
+![Drawn core](rf_core_layout.png)
+
+## Limits of the simulation
+
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figures are from .noise up to the tank with the mixer left out, and the model's noise at the detector is sized from the same .noise.
+- The coils are lumped models with a Q of 10, outside the drawn core. Magic extracts no inductance.
+- Only the drawn core is extracted (capacitance). The other blocks are schematics with the kit's junction areas and estimated wire loads.
+- Mismatch was simulated at tt only, 30 samples in CI and 300 on the balun page.
+- The closed trim loop was simulated at tt only. Its steps of 12 ps read the IF about 0.2 dB low, so it latches code 6 where a run with 4 ps steps latches 7.
+- At the crossings of the specification's ranges, outside CI (`make crossings`, commit 2557410), the gain falls to 23.55 dB with slow transistors at 125 C against fast passives, and the mixer quad leaves saturation with fast transistors against slow passives. The crossings page lists every figure.
