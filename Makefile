@@ -67,9 +67,11 @@ crossings: all
 
 # the model's gain drop at -31.5 dBm against one chain transient a corner, outside CI
 DROP_RUN := signoff sim benches/model_drop.toml drop --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/model_drop
+# the commit is read before the runs start
+DROP_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
 model-drop: all
 	$(DROP_RUN)
-	python3 tools/model_drop.py build/model_drop "$(DROP_RUN)" doc/model_drop.md
+	python3 tools/model_drop.py build/model_drop "$(DROP_RUN)" "$(DROP_COMMIT)" doc/model_drop.md
 
 # the trim logic through the stock OpenROAD flow to a routed block, apart from all
 flow:

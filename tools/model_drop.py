@@ -1,6 +1,5 @@
 """Writes doc/model_drop.md from a `make model-drop` run folder (generator of that page)."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -43,17 +42,16 @@ def page(runs, command, commit):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: model_drop.py RUN_FOLDER COMMAND OUTPUT", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: model_drop.py RUN_FOLDER COMMAND COMMIT OUTPUT", file=sys.stderr)
         return 2
-    folder, command, output = Path(argv[1]), argv[2], Path(argv[3])
+    folder, command, commit, output = Path(argv[1]), argv[2], argv[3], Path(argv[4])
     try:
         runs = read_runs(folder / "spec" / "drop")
     except measure.MeasureError as error:
         print(f"model_drop: {error}", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    output.write_text(page(runs, command, commit or "unknown"))
+    output.write_text(page(runs, command, commit))
     return 0
 
 

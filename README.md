@@ -68,7 +68,7 @@ During trim the logic steps the code, resets the envelope detector for one cycle
 | signoff/ | rivtoll.toml (the chain), rf_core.toml (the drawn core alone), the locked limits and the pending list |
 | tests/ | tests of the measurements, test cases and planted faults |
 | tools/ | the balun's mismatch study, the crossings page and the plot generators |
-| doc/ | datasheet, pages on the balun and the core's layout, the crossings, design review table, design failures and plots |
+| doc/ | datasheet, pages on the balun and the core's layout, the crossings, the model's gain drop, design review table, design failures and plots |
 
 Leaf cells are netlisted by `make` into build/. The kit's sg13_lv subcircuit computes junction areas and perimeters from w and ng when none are given, so every device has them. Outside the drawn core, nets that will be long carry estimated wire loads (the kit's cparasitic).
 

@@ -93,6 +93,8 @@ Figures are from the CI run of commit 26af087 (`signoff run signoff/rivtoll.toml
 | Closed trim loop at tt, trim loss (code 6, best 7) | | 0.18 | | dB | extracted with logic |
 | Model against transistors on conversion gain | | 0.44 | 0.47 | dB | model and extracted |
 
+The gain drop at -31.5 dBm comes from the model. Against whole-chain transients at -60 and -31.5 dBm it is within 0.05 dB at the four corners (0.24 dB from transistors and 0.27 dB from the model at tt, doc/model_drop.md, `make model-drop` on commit 984d70f, extracted core).
+
 The trim logic was taken through the stock OpenROAD flow (`signoff sim signoff/rivtoll.toml flow`, commit 091efee). At 80 MHz with a 5% derate it has 1.72 ns of setup slack at the slow Liberty corner (1.08 V, 125 C) and 0.13 ns of hold slack at the fast one (1.32 V, -40 C), with no routing violation.
 
 ## Curves
