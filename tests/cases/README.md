@@ -14,6 +14,6 @@
 
 The tank gain per code follows a parallel resonance at 5.8 GHz with one unit of the cap bank at 4.5% of the resonating capacitance. `logic_misses.txt` lists the cases that are known to miss, with the reason; they are printed as misses and do not count as failures.
 
-The noise cases use 0.857 nV/sqrt(Hz), the figure that the trim bench's model parameters held at tt (`signoff sim signoff/rivtoll.toml trim --corner tt --at tank_shift=0`, commit a33ba1e with the model's noise added, extracted core), at the tone the datasheet's procedure sets.
+The noise cases use 0.857 nV/sqrt(Hz), the figure that the model's parameters held at tt in `make model-drop` on commit 984d70f (extracted core), at the tone the datasheet's procedure sets.
 
 The `flow_*` files are made-up excerpts of the flow's reports for `tests/test_flowreport.py`. `flow_sta_slow.rpt` and `flow_sta_fast.rpt` are OpenSTA corner reports (the fast one with a hold violation), `flow_sta_garbled.rpt` is one whose timer never read its Liberty, and `flow_route.log` with `flow_route_drc.rpt` is a detailed route that ended with 2 violations.
