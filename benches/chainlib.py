@@ -56,14 +56,30 @@ def models_and_cells(corner):
     return f".include {corner.header}\n.include {corner.netlist}\n"
 
 
-def chain_deck(corner, title, params, body, control):
-    """The whole chain in the bench fixture, with the deck's own drivers and control block."""
-    param_line = " ".join(f"{k}={v}" for k, v in params.items())
-    return (
-        f"* {title}\n{models_and_cells(corner)}.param vdd={corner.vdd}\n.param {param_line}\n"
-        f"{project_file('benches/fixture.spice')}\n{body}\n"
-        f".control\nset num_threads=1\n{control}\n.endc\n.end\n"
-    )
+# a bare {name} in a bench deck is a placeholder, except the supply that every run sets
+PLACEHOLDER = re.compile(r"\{([A-Za-z_]\w*)\}")
+SPICE_NAMES = {"vdd"}
+
+
+def fill(text, values):
+    """Deck text with every {name} placeholder replaced by str(values[name])."""
+    found = set(PLACEHOLDER.findall(text)) - SPICE_NAMES
+    missing = sorted(found - set(values))
+    unused = sorted(set(values) - found)
+    if missing or unused:
+        raise MeasureError(f"deck placeholders: missing {missing}, not in the deck {unused}")
+    return PLACEHOLDER.sub(lambda match: str(values.get(match.group(1), match.group(0))), text)
+
+
+def bench_deck(corner, relative, values=None, shifted=False):
+    """A bench deck file filled with `values` on this corner's models, cells and supply. With
+    `shifted` the corner's tank shift goes in as the last element before the control block."""
+    title, body = fill(project_file(relative), values or {}).split("\n", 1)
+    if shifted:
+        if "\n.control\n" not in body:
+            raise MeasureError(f"{relative} has no control block")
+        body = body.replace("\n.control\n", f"\n{shift_element(corner)}.control\n", 1)
+    return f"{title}\n{models_and_cells(corner)}.param vdd={corner.vdd}\n{body}"
 
 
 def core_lines(netlist_text):
@@ -82,8 +98,6 @@ def core_is_schematic(lines):
 def run_bench_deck(corner, name, body):
     """Run a bench deck's body (after its title line) on this corner's models and cells."""
     deck = f"* {name} at {corner.name}\n{models_and_cells(corner)}.param vdd={corner.vdd}\n{body}"
-    # ngspice expands $ROOT in the fixture's own includes from its environment
-    os.environ["ROOT"] = str(ROOT)
     run_ngspice(corner, name, deck)
 
 
@@ -91,8 +105,10 @@ def run_ngspice(corner, name, deck):
     """Run one deck in the run folder; any ngspice error fails the bench."""
     path = corner.folder / f"{name}.sp"
     path.write_text(deck)
+    # ngspice expands $ROOT in the fixture's own includes from its environment
     result = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True
+        ["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
+        env={**os.environ, "ROOT": str(ROOT)},
     )
     log = result.stdout + result.stderr
     (corner.folder / f"{name}.log").write_text(log)
@@ -120,27 +136,9 @@ def shift_element(corner):
     return f"cshift xfe.tp xfe.tn {corner.shift * resonating_capacitance():.6e}\n"
 
 
-def clock_driver(running):
-    if running:
-        return "vclk clks 0 pulse(0 {vdd} 0 50p 50p 6.2n 12.5n)\nrclk clks clk 100\n"
-    return "vclk clk 0 0\n"
-
-
 def ac_gains(corner):
     """AC gain from the available source voltage to the tank, per code, in dB."""
-    control = ["option reltol=1e-4"]
-    for code in range(16):
-        control += [
-            f"alterparam code={code}", "reset", "ac lin 1 5.8g 5.8g",
-            "let gain = mag(v(xfe.tp) - v(xfe.tn)) / 0.5",
-            f'echo "gain_{code} = $&gain"',
-        ]
-    deck = chain_deck(
-        corner, "tank gain per code", {"rf_ac": 1, "rf_avail": 0, "lo_on": 0, "code": 0},
-        project_file("benches/code_drive.spice") + "\nvdrst drst 0 0\nvclk clk 0 0\n" + shift_element(corner),
-        "\n".join(control),
-    )
-    log = run_ngspice(corner, "ac_gains", deck)
+    log = run_ngspice(corner, "ac_gains", bench_deck(corner, "benches/tank_gain.sp", shifted=True))
     values = measure.parse_figures(log, [f"gain_{code}" for code in range(16)])
     return [measure.db20(values[f"gain_{code}"]) for code in range(16)]
 
@@ -211,68 +209,18 @@ def tone_search(corner, params_path, probe=None):
     return {key: (int(v) if key in integers else v) for key, v in values.items()}
 
 
-def if_block_deck(corner, title, stop_ns, release_ns, rf_amplitude=0.0, if_amplitude=None):
-    """Mixer, detector, comparator and bias. The mixer is driven at the tank nodes from 50 ohm
-    per side with a differential peak of `rf_amplitude` volts and the LO running, or, with
-    `if_amplitude`, the LO is stopped and a 10 MHz tone of that differential EMF comes into the
-    IF nodes through 20 kohm a side, which keeps GHz steps out of the detector's runs."""
-    lo = 0.0 if if_amplitude is not None else 0.6
-    body = f"""
-vdd vdd 0 {{vdd}}
-xmix rfp rfn lop lon ifp ifn ib_gm ib_bl vdd 0 mixer
-xdet ifp ifn drst ith ib_det det ref vdd 0 env_detector
-xcmp det ref clk cmp vdd 0 comparator
-xbias ibias ib_lna ib_cg ib_lna ib_cas ib_gm ib_bl ib_det vdd 0 bias
-rlna ib_lna 0 10k
-iibias vdd ibias 50u
-iith vdd ith 10u
-cifp ifp 0 1p
-cifn ifn 0 1p
-ccmp cmp 0 5f
-vrfp rfps vdd dc 0 sin(0 {rf_amplitude / 2:.6e} 5.8g 0 0 0)
-rrfp rfps rfp 50
-vrfn rfns vdd dc 0 sin(0 {-rf_amplitude / 2:.6e} 5.8g 0 0 0)
-rrfn rfns rfn 50
-vlop lops 0 dc 0 sin(0 {lo} 5.79g 0 0 0)
-rlop lops lop 50
-vlon lons 0 dc 0 sin(0 {-lo} 5.79g 0 0 0)
-rlon lons lon 50
-vdrst drsts 0 pulse({{vdd}} 0 {release_ns}n 50p 50p 1 2)
-rdrst drsts drst 1k
-{clock_driver(True)}"""
-    if if_amplitude is not None:
-        body += f"""
-vifp ifps 0 dc 0 sin(0 {if_amplitude / 2:.6e} 10meg 0 0 0)
-rifp ifps ifpc 20k
-cifpc ifpc ifp 20p
-vifn ifns 0 dc 0 sin(0 {-if_amplitude / 2:.6e} 10meg 0 0 0)
-rifn ifns ifnc 20k
-cifnc ifnc ifn 20p
-"""
-        step = "tran 20p {0}n 0 100p".format(stop_ns)
-    else:
-        step = "tran 5p {0}n 0 8p".format(stop_ns)
-    # the trapezoidal rule where the mixer runs at 5.8 GHz, because gear loses 0.16 dB there
-    method = "gear" if if_amplitude is not None else "trap"
-    control = f"""option method={method} reltol=1e-4
-save v(ifp) v(ifn) v(det) v(ref) v(cmp)
-{step}
-let vif = v(ifp) - v(ifn)
-let margin = v(det) - v(ref)
-wrdata {title}.dat vif margin v(cmp)"""
-    return f"* {title}\n{models_and_cells(corner)}.param vdd={corner.vdd}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
-
-
-def if_block_run(corner, title, stop_ns, release_ns=40, **drive):
-    run_ngspice(corner, title, if_block_deck(corner, title, stop_ns, release_ns, **drive))
-    t, (vif, margin, cmp) = measure.read_wrdata(corner.folder / f"{title}.dat", 3)
+def if_block_run(corner, relative, name, values):
+    """Mixer, detector, comparator and bias in one of their own decks (mixer.sp, trip.sp)."""
+    run_ngspice(corner, name, bench_deck(corner, relative, {"name": name, **values}))
+    t, (vif, margin, cmp) = measure.read_wrdata(corner.folder / f"{name}.dat", 3)
     return t, vif, margin, cmp
 
 
 def mixer_gain(corner, amplitude):
     """Conversion gain, tank differential peak to IF differential peak, in dB, over one IF
     period after 50 ns of settling."""
-    t, vif, _, _ = if_block_run(corner, f"mixer_{amplitude * 1e3:.3g}mv", 150, rf_amplitude=amplitude)
+    t, vif, _, _ = if_block_run(corner, "benches/mixer.sp", f"mixer_{amplitude * 1e3:.3g}mv",
+                                {"rf_peak": f"{amplitude / 2:.6e}"})
     if_peak, _ = measure.tone(t, vif, F_IF, 50e-9, 1)
     return measure.db20(if_peak / amplitude)
 
@@ -285,7 +233,8 @@ def detector_trip(corner, guess_mv=120.0, tries=6):
     def margin_at(factor):
         # the 20 kohm feed against the mixer load divides the EMF by about 15
         emf = guess_mv * factor * 1e-3 * 15
-        t, vif, margin, _ = if_block_run(corner, f"trip_{factor:g}", 170, release_ns, if_amplitude=emf)
+        t, vif, margin, _ = if_block_run(corner, "benches/trip.sp", f"trip_{factor:g}",
+                                         {"if_peak": f"{emf / 2:.6e}", "release_ns": release_ns})
         if_peak, _ = measure.tone(t, vif, F_IF, 60e-9, 1)
         # the logic's majority rests on the middle of its three decisions, 112.5 ns after release
         at = release_ns * 1e-9 + 112.5e-9
@@ -350,14 +299,7 @@ def chain_model(corner):
 
 def rf_deck(corner, code, dbm):
     avail = measure.available_voltage(dbm)
-    return chain_deck(
-        corner, f"rf part at {dbm} dBm",
-        {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 0, "code": code},
-        project_file("benches/code_drive.spice") + "\nvdrst drst 0 0\n" + clock_driver(False)
-        + shift_element(corner),
-        "option method=gear reltol=1e-4\nsave v(xfe.tp) v(xfe.tn)\ntran 1p 8n 0 2p\n"
-        "let tank = v(xfe.tp) - v(xfe.tn)\nwrdata rf.dat tank",
-    )
+    return bench_deck(corner, "benches/rf_drop.sp", {"avail": f"{avail:.6e}", "code": code}, shifted=True)
 
 
 def rf_compression(corner, code, large_dbm=-31.5, small_dbm=-60.0):
@@ -381,17 +323,8 @@ def limit_for(compression_db, linear_mv):
 
 
 def chain_transient_deck(corner, code, avail, name, stop_ns, release_ns):
-    return chain_deck(
-        corner, f"chain at code {code}, {avail:.4e} V available",
-        {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 1, "code": code},
-        project_file("benches/code_drive.spice")
-        + f"\nvdrst drsts 0 pulse({{vdd}} 0 {release_ns}n 50p 50p 1 2)\nrdrst drsts drst 1k\n"
-        + clock_driver(True) + shift_element(corner),
-        # Gear damps the 5.8 GHz resonators at 8 ps steps and read the IF 1 dB low, so the
-        # trapezoidal rule is used, 0.1 dB under a run with 2 ps steps.
-        f"option method=trap reltol=1e-3\nsave v(ifp) v(ifn) v(cmp) v(clk)\ntran 5p {stop_ns}n 0 8p\n"
-        f"let vif = v(ifp) - v(ifn)\nwrdata {name}.dat vif v(cmp)",
-    )
+    values = {"avail": f"{avail:.6e}", "code": code, "name": name, "stop_ns": stop_ns, "release_ns": release_ns}
+    return bench_deck(corner, "benches/chain.sp", values, shifted=True)
 
 
 def chain_transient(corner, code, tone_dbm, name, stop_ns=300, release_ns=60):

@@ -12,38 +12,6 @@ SCAN_NS = 3106.0
 STOP_NS = SCAN_NS + 14 * CLOCK_NS + 20
 
 
-def cosim_body(corner, tone_dbm):
-    vdd = corner.vdd
-    return f"""
-* clock, shared by the comparator and the logic
-vclk clka 0 pulse(0 {vdd} 0 50p 50p 6.2n 12.5n)
-rclk clka clk 100
-
-* tester pins
-vrst rsta 0 pwl(0 0 20n 0 20.05n {vdd})
-vstart starta 0 pulse(0 {vdd} 50n 50p 50p 50n 1)
-vscan scana 0 pulse(0 {vdd} {SCAN_NS}n 50p 50p 1 2)
-vlow lowa 0 0
-
-* logic in Icarus between bridges with 1 ps delays
-aadc [clka rsta starta cmp scana lowa lowa] [dclk drstn dstart dcmp dscan dsin dload] tobits
-.model tobits adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-alogic [dclk drstn dstart dcmp dscan dsin dload] [dc3 dc2 dc1 dc0 ddrst ddone dsout] trimlogic
-.model trimlogic d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"]
-adac [dc3 dc2 dc1 dc0 ddrst ddone dsout] [b3l b2l b1l b0l drstl donel soutl] tolevels
-.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
-
-* code and reset lines into the chain's own buffers
-rb3 b3l b3 1k
-rb2 b2l b2 1k
-rb1 b1l b1 1k
-rb0 b0l b0 1k
-rdrst drstl drst 1k
-cdone donel 0 5f
-csout soutl 0 5f
-"""
-
-
 def main():
     corner = chainlib.Corner()
 
@@ -57,18 +25,11 @@ def main():
     if build.returncode != 0:
         raise MeasureError(f"iverilog: {build.stderr.strip()}")
 
-    avail = measure.available_voltage(tone_dbm)
-    deck = chainlib.chain_deck(
-        corner, f"closed trim loop at {tone_dbm:.2f} dBm",
-        {"rf_ac": 0, "rf_avail": f"{avail:.6e}", "lo_on": 1, "code": 8},
-        cosim_body(corner, tone_dbm),
-        # The trapezoidal rule, because gear damps the 5.8 GHz resonators (1.1 dB low on the IF
-        # at 8 ps). Steps of 12 ps read the IF 0.2 dB low (0.7 dB at worst) against 4 ps steps, in
-        # two thirds of the time of 8 ps steps. The error is inside the 2.5 to 3.5 dB that the tone
-        # stands over the trip, but it can latch one code lower than a fine run (6 against 7 at tt).
-        f"option method=trap reltol=1e-3 xtrtol=7\nsave v(soutl) v(donel) v(cmp)\ntran 5p {STOP_NS}n 0 12p\n"
-        "wrdata loop.dat v(soutl) v(donel)",
-    )
+    values = {
+        "avail": f"{measure.available_voltage(tone_dbm):.6e}", "supply": corner.vdd, "threshold": corner.vdd / 2,
+        "scan_ns": SCAN_NS, "stop_ns": STOP_NS,
+    }
+    deck = chainlib.bench_deck(corner, "benches/loop.sp", values)
     chainlib.run_ngspice(corner, "loop", deck)
     t, (scan_out, done) = measure.read_wrdata(corner.folder / "loop.dat", 2)
 

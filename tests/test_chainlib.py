@@ -54,6 +54,7 @@ def test_transients_carry_the_tank_shift_with_its_sign(tmp_path, shift):
     corner = corner_with(tmp_path, shift)
     for deck in transient_decks(corner):
         assert shift_farads(deck) == pytest.approx(float(shift) * RESONATING_F, rel=1e-3)
+        assert deck.index("\ncshift ") < deck.index("\n.control\n")
 
 
 def test_transients_without_shift_have_no_shift_element(tmp_path):
@@ -73,3 +74,29 @@ def test_missing_header_fails(tmp_path):
     (tmp_path / "header.spice").unlink()
     with pytest.raises(MeasureError):
         chainlib.Corner(environ)
+
+
+def test_fill_replaces_placeholders_and_leaves_the_supply_to_ngspice():
+    text = "* t\nvrf a 0 sin(0 {peak} 5.8g)\nvrn b 0 sin(0 -{peak} 5.8g)\nvdd vdd 0 {vdd}\ntran 5p {stop_ns}n\n"
+    assert chainlib.fill(text, {"peak": "1.5e-03", "stop_ns": 300}) == (
+        "* t\nvrf a 0 sin(0 1.5e-03 5.8g)\nvrn b 0 sin(0 -1.5e-03 5.8g)\nvdd vdd 0 {vdd}\ntran 5p 300n\n"
+    )
+
+
+def test_fill_fails_on_a_missing_placeholder():
+    with pytest.raises(MeasureError, match="stop_ns"):
+        chainlib.fill("* t\nvrf a 0 {peak}\ntran 5p {stop_ns}n\n", {"peak": 1})
+
+
+def test_fill_fails_on_a_value_the_deck_does_not_take():
+    with pytest.raises(MeasureError, match="code"):
+        chainlib.fill("* t\nvrf a 0 {peak}\n", {"peak": 1, "code": 7})
+
+
+def test_chain_transient_deck_is_filled(tmp_path):
+    deck = chainlib.chain_transient_deck(corner_with(tmp_path), 7, 8.4e-3, "chain_above", 300, 60)
+    assert ".param rf_ac=0 rf_avail=8.400000e-03 lo_on=1 code=7\n" in deck
+    assert "vdrst drsts 0 pulse({vdd} 0 60n 50p 50p 1 2)\n" in deck
+    assert "tran 5p 300n 0 8p\n" in deck
+    assert "wrdata chain_above.dat vif v(cmp)\n" in deck
+    assert deck.splitlines()[3] == ".param vdd=1.2"

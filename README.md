@@ -109,6 +109,19 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | flow | command | flow/run.sh, then OpenSTA on the routed netlist with the flow's parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, the detailed router's violations, and the reset test on the synthesised and routed netlists with the kit's cell models |
 | rf_core balance | deck | (rf_core.toml) the extracted core alone from 50 ohm through the coils into a load like the cascode stage's input, at tt, ss_hot and ff_cold |
 
+The command benches run their own decks, which are kept as plain ngspice files next to the scripts:
+
+| Deck | Measurement | Run by |
+|---|---|---|
+| tank_gain.sp | AC gain to the tank at 5.8 GHz, codes 0 to 15 | chain, trim, loop, drop |
+| mixer.sp | mixer, detector, comparator and bias, driven at the tank nodes with the LO running | chain, trim, loop, drop |
+| trip.sp | the same blocks with a 10 MHz tone fed into the IF and the LO stopped | chain, trim, loop, drop |
+| rf_drop.sp | tank swing of the whole chain at one code and tone, LO stopped | chain, drop |
+| chain.sp | whole chain at one code and tone, IF and comparator output | chain, drop |
+| loop.sp | closed trim loop with rivtoll_trim in d_cosim | loop |
+
+What a script varies is written in the deck as a `{name}` placeholder (for example `tran 5p {stop_ns}n 0 8p`), and benches/chainlib.py fills every one of them before the run. A placeholder left without a value, or a value with no placeholder, fails the bench. A bare `{vdd}` is left to ngspice, because every run sets `.param vdd` from the corner. The corner's models, cells and supply go in after the title line, and in tank_gain.sp, rf_drop.sp and chain.sp the corner's tank shift goes in as the last element.
+
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 
 The CI run above (green, SIGNOFF OPEN) took 1520 s (25 minutes) on 8 cores. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 18 minutes, and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9).
