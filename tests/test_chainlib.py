@@ -100,3 +100,16 @@ def test_chain_transient_deck_is_filled(tmp_path):
     assert "tran 5p 300n 0 8p\n" in deck
     assert "wrdata chain_above.dat vif v(cmp)\n" in deck
     assert deck.splitlines()[3] == ".param vdd=1.2"
+
+
+def test_tank_gain_deck_steps_every_code(tmp_path):
+    deck = chainlib.bench_deck(corner_with(tmp_path), "benches/tank_gain.sp")
+    assert re.findall(r"^alterparam code=(\d+)$", deck, re.MULTILINE) == [str(code) for code in range(16)]
+    assert re.findall(r'^echo "gain_(\d+) = \$&gain"$', deck, re.MULTILINE) == [str(code) for code in range(16)]
+
+
+@pytest.mark.parametrize("name", ["tank_gain", "mixer", "trip", "rf_drop", "chain", "loop"])
+def test_bench_decks_start_with_a_title_and_end_the_deck(name):
+    text = (chainlib.ROOT / f"benches/{name}.sp").read_text()
+    assert text.startswith(f"* {name.replace('_', ' ')}: ")
+    assert text.endswith(".endc\n.end\n")
