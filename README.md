@@ -44,7 +44,7 @@ Every figure below comes from the CI run on a clean clone of commit 26af087 (`.c
 | LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.2 dB | 3.1 dB | 3.0 dB | extracted, noise |
 | Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.6 dB | 7.8 dB | 4.7 dB | 4.4 dB | estimate from .noise to the tank, mixer left out, noise |
 
-`signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The flow rows (setup, hold and routing of the trim logic) are not built yet. They stand in signoff/pending with the other open items. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending).
+`signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The trim logic goes through the stock OpenROAD flow in the flow bench, whose three rows (setup and hold slack at the slow and fast corners with a 5% derate, and routing violations) are met. The open items stand in signoff/pending. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending).
 
 ## How the chain works
 
