@@ -18,7 +18,7 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 26af087 (`.ci/run`, `signoff run signoff/rivtoll.toml`). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit 078d195 (`.ci/run`, `signoff run signoff/rivtoll.toml`), whose last line was SIGNOFF PASS for rivtoll and for rf_core. Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
@@ -39,6 +39,8 @@ Every figure below comes from the CI run on a clean clone of commit 26af087 (`.c
 | Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 3 | extracted, trim |
 | Closed trim loop, trim loss | <= 1 dB | 0.18 dB (code 6, best 7, window 4 to 8) | | | | extracted with logic, loop |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL around the model, logic |
+| Trim logic setup and hold slack, slow and fast Liberty, 5% derate | >= 0 ns | 1.72, 0.13 ns | | | | routed netlist, flow |
+| Trim logic routing violations | 0 | 0 | | | | routed block, flow |
 | Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.39 dB | 0.18 dB | 0.61 dB | 0.69 dB | extracted, chain |
 | Headroom, VDS - VDSAT (own row) | >= 50 mV | 80.9 mV | 58.1 mV | 60.5 mV | 59.9 mV | extracted, headroom |
 | LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.2 dB | 3.1 dB | 3.0 dB | extracted, noise |
@@ -124,7 +126,7 @@ What a script varies is written in the deck as a `{name}` placeholder (for examp
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 
-The CI run above (green, SIGNOFF OPEN) took 1520 s (25 minutes) on 8 cores. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 18 minutes, and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9).
+The CI run above (green, SIGNOFF PASS) took 1527 s (25 minutes) on 8 cores. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 18 minutes, and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9).
 
 ## Open items
 
