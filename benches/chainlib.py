@@ -98,7 +98,7 @@ def core_is_schematic(lines):
 def run_bench_deck(corner, name, body):
     """Run a bench deck's body (after its title line) on this corner's models and cells."""
     deck = f"* {name} at {corner.name}\n{models_and_cells(corner)}.param vdd={corner.vdd}\n{body}"
-    run_ngspice(corner, name, deck)
+    return run_ngspice(corner, name, deck)
 
 
 def run_ngspice(corner, name, deck):
@@ -169,16 +169,16 @@ def write_model_params(path, gains_db, trip_mv, tau_ns, limit_mv, balance=(0.0, 
 
 def balun_balance(corner):
     """Imbalance (dB) and phase error (deg) of the balun's outputs, from the balun deck."""
-    run_bench_deck(corner, "balun", project_file("benches/balun.sp").split("\n", 1)[1])
-    v = measure.parse_figures((corner.folder / "balun.log").read_text(), ["vp_re", "vp_im", "vn_re", "vn_im"])
+    log = run_bench_deck(corner, "balun", project_file("benches/balun.sp").split("\n", 1)[1])
+    v = measure.parse_figures(log, ["vp_re", "vp_im", "vn_re", "vn_im"])
     return measure.balance(complex(v["vp_re"], v["vp_im"]), complex(v["vn_re"], v["vn_im"]))
 
 
 def input_noise_nv(corner):
     """Noise of the RF part up to the tank, referred to the available source voltage, in
     nV/sqrt(Hz), from the noise deck's .noise (the mixer's own noise is left out)."""
-    run_bench_deck(corner, "noise", project_file("benches/noise.sp").split("\n", 1)[1])
-    v = measure.parse_figures((corner.folder / "noise.log").read_text(), ["tank_inoise"])
+    log = run_bench_deck(corner, "noise", project_file("benches/noise.sp").split("\n", 1)[1])
+    v = measure.parse_figures(log, ["tank_inoise"])
     # ngspice refers it to the source EMF, which is twice the available voltage
     return v["tank_inoise"] / 2 * 1e9
 
@@ -258,43 +258,40 @@ def detector_trip(corner, guess_mv=120.0, tries=6):
     return 10 ** (measure.zero_crossing_db(low, high) / 20), (low, high)
 
 
-def linear_model(corner):
-    """Tank gain per code on transistors, the mixer's small-signal gain and the detector's trip,
-    written as model parameters with no compression (AC runs only)."""
-    tank_db = ac_gains(corner)
-    best = measure.best_code(tank_db)
-    small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
-    mixer_db = mixer_gain(corner, small)
-    trip_mv, _ = detector_trip(corner)
-    gains = [g + mixer_db for g in tank_db]
-    params = corner.folder / "model.par"
-    write_model_params(params, gains, trip_mv, DETECTOR_TAU_NS, 1e6, balun_balance(corner), input_noise_nv(corner))
-    return tank_db, best, gains, trip_mv, params
-
-
-def chain_model(corner):
+def chain_model(corner, compression=True):
     """Model parameters from block runs at this corner: tank gain per code (AC), the mixer's
-    gain and drop, the RF part's drop and the detector's trip (transients), the balun's balance
-    (AC) and the input noise (.noise)."""
+    small-signal gain and the detector's trip (transients), the balun's balance (AC) and the
+    input noise (.noise). With `compression` the mixer's and the RF part's drops at -31.5 dBm
+    (transients) set the soft limit, and without it the model stays linear."""
     tank_db = ac_gains(corner)
     best = measure.best_code(tank_db)
     small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
-    large = measure.available_voltage(-31.5) * 10 ** (tank_db[best] / 20)
     mixer_db = mixer_gain(corner, small)
-    mixer_drop = mixer_db - mixer_gain(corner, large)
-    range_drop = mixer_db - mixer_gain(corner, 1.5 * large)
-    rf_drop = rf_compression(corner, best)
-    trip_mv, _ = detector_trip(corner)
     gains = [g + mixer_db for g in tank_db]
-    linear_mv = measure.available_voltage(-31.5) * 10 ** (gains[best] / 20) * 1e3
-    limit_mv = limit_for(rf_drop + mixer_drop, linear_mv)
-    balance = balun_balance(corner)
-    noise_nv = input_noise_nv(corner)
-    params = corner.folder / "model.par"
-    write_model_params(params, gains, trip_mv, DETECTOR_TAU_NS, limit_mv, balance, noise_nv)
-    return {"tank_db": tank_db, "best": best, "gains": gains, "trip_mv": trip_mv, "params": params,
-            "mixer_db": mixer_db, "mixer_drop": mixer_drop, "range_drop": range_drop, "rf_drop": rf_drop,
-            "balance": balance, "noise_nv": noise_nv}
+    model = {"tank_db": tank_db, "best": best, "gains": gains, "mixer_db": mixer_db}
+
+    limit_mv = 1e6
+    if compression:
+        large = measure.available_voltage(-31.5) * 10 ** (tank_db[best] / 20)
+        model["mixer_drop"] = mixer_db - mixer_gain(corner, large)
+        model["range_drop"] = mixer_db - mixer_gain(corner, 1.5 * large)
+        model["rf_drop"] = rf_compression(corner, best)
+        linear_mv = measure.available_voltage(-31.5) * 10 ** (gains[best] / 20) * 1e3
+        limit_mv = limit_for(model["rf_drop"] + model["mixer_drop"], linear_mv)
+
+    model["trip_mv"], _ = detector_trip(corner)
+    model["balance"] = balun_balance(corner)
+    model["noise_nv"] = input_noise_nv(corner)
+    model["params"] = corner.folder / "model.par"
+    write_model_params(model["params"], gains, model["trip_mv"], DETECTOR_TAU_NS, limit_mv,
+                       model["balance"], model["noise_nv"])
+    return model
+
+
+def linear_model(corner):
+    """The model with no compression (no large-signal runs), as a tuple."""
+    model = chain_model(corner, compression=False)
+    return model["tank_db"], model["best"], model["gains"], model["trip_mv"], model["params"]
 
 
 def rf_deck(corner, code, dbm):

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -80,14 +81,10 @@ def simulate(name, text):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     chainlib.write_spiceinit(folder)
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))
-           or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice {name} failed: {bad[:3] or done.returncode} (see {folder}/run.log)")
+    try:
+        chainlib.run_ngspice(types.SimpleNamespace(folder=folder), "run", text)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error} (see {folder}/run.log)") from None
     return folder
 
 
@@ -352,11 +349,11 @@ def compression():
 
 # index
 
-def write_index(rows):
+def write_index(rows, commit):
     lines = [
         "# Datasheet plots",
         "",
-        f"These figures are {GENERATOR} (`make plots`) at {CORNER} ({VDD:g} V, {TEMP} C). The extracted core is "
+        f"These figures are {GENERATOR} (`make plots` on commit {commit}) at {CORNER} ({VDD:g} V, {TEMP} C). The extracted core is "
         f"build/extracted/rf_core.spice from `{EXTRACT_COMMAND}`, and the other cells are their schematics.",
         "",
         "| Plot | Source | Run | Figures |",
@@ -369,6 +366,9 @@ def write_index(rows):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
+    # read before the runs, so that the page names the sources they ran on
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     rows = []
     try:
         for plot in (gain_and_match, balun_balance, noise_figure, compression):
@@ -378,7 +378,7 @@ def main():
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    write_index(rows)
+    write_index(rows, commit)
     for png, _, _, figures in rows:
         print(f"{png}: {figures}")
     return 0
