@@ -126,7 +126,7 @@ What a script varies is written in the deck as a `{name}` placeholder (for examp
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 
-The CI run above (green, SIGNOFF PASS) took 1527 s (25 minutes) on 8 cores. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 18 minutes, and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9).
+The CI run above (green, SIGNOFF PASS) took 1527 s (25 minutes) on 8 cores. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 18 minutes, and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9), as the scratch runs in the failure notes show.
 
 ## Open items
 
