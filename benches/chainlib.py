@@ -174,10 +174,14 @@ def balun_balance(corner):
     return measure.balance(complex(v["vp_re"], v["vp_im"]), complex(v["vn_re"], v["vn_im"]))
 
 
+# the cap bank's middle code, at which the noise runs are made
+NOISE_CODE = 8
+
+
 def input_noise_nv(corner):
     """Noise of the RF part up to the tank, referred to the available source voltage, in
     nV/sqrt(Hz), from the noise deck's .noise (the mixer's own noise is left out)."""
-    log = run_bench_deck(corner, "noise", project_file("benches/noise.sp").split("\n", 1)[1])
+    log = run_ngspice(corner, "noise", bench_deck(corner, "benches/noise.sp", {"code": NOISE_CODE}, shifted=True))
     v = measure.parse_figures(log, ["tank_inoise"])
     # ngspice refers it to the source EMF, which is twice the available voltage
     return v["tank_inoise"] / 2 * 1e9

@@ -289,3 +289,106 @@ def zero_crossing_db(low, high):
     if not y0 <= 0 <= y1 or y0 == y1:
         raise MeasureError(f"margins {y0} and {y1} do not bracket zero")
     return x0 - y0 * (x1 - x0) / (y1 - y0)
+
+
+def read_ascii_raw(path):
+    """Vectors of a one-plot ngspice raw file written with filetype=ascii, as a list of
+    (name, values) in file order (a name may repeat)."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + i].split()[1] for i in range(count)]
+        values_at = lines.index("Values:") + 1
+        numbers = []
+        for line in lines[values_at:]:
+            fields = line.split()
+            if not fields:
+                continue
+            # each point starts with its index, then its first value on the same line
+            numbers.append(float(fields[-1]))
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: not an ascii raw file: {error}") from error
+    if count < 1 or points < 1 or len(numbers) != count * points:
+        raise MeasureError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
+    if not all(math.isfinite(number) for number in numbers):
+        raise MeasureError(f"{path}: values that are not finite")
+    return [(name, [numbers[p * count + i] for p in range(points)]) for i, name in enumerate(names)]
+
+
+def device_noise(vectors):
+    """Each device's output noise density from a noise plot's summary, {device: V/sqrt(Hz)}.
+
+    ngspice names a device's total onoise_<device> and its parts onoise_<device>_<part>; a
+    name that extends another by '_' is a part. The totals must add up, in power, to
+    onoise_spectrum within 1%.
+    """
+    first = {}
+    for name, values in vectors:
+        first.setdefault(name, values[0])
+    if "onoise_spectrum" not in first:
+        raise MeasureError("no onoise_spectrum in the noise plot")
+    names = [name for name in first if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if not any(name.startswith(other + "_") for other in names if other != name):
+            totals[name[len("onoise_"):]] = first[name]
+    if not totals:
+        raise MeasureError("no per-device noise in the noise plot; was pts_per_summary given?")
+    power = sum(value**2 for value in totals.values())
+    if abs(power / first["onoise_spectrum"] ** 2 - 1.0) > 0.01:
+        raise MeasureError(f"device noise adds up to {math.sqrt(power):.4g}, "
+                           f"onoise_spectrum is {first['onoise_spectrum']:.4g}")
+    return totals
+
+
+def noise_of(totals, devices):
+    """Output noise density of the listed device instances (hierarchical paths such as
+    'xfe.xmix.xm3'), added in power; each must be in `totals`, once."""
+    found = {}
+    for key, value in totals.items():
+        # a key is the device letter, the instance path, then the model or element name
+        path = key.lower().split(".", 1)[-1].rsplit(".", 1)[0]
+        found.setdefault(path, []).append(value)
+    missing = [device for device in devices if device.lower() not in found]
+    if missing:
+        raise MeasureError(f"no noise of {', '.join(missing)}")
+    twice = [device for device in devices if len(found[device.lower()]) > 1]
+    if twice:
+        raise MeasureError(f"more than one noise total for {', '.join(twice)}")
+    return math.sqrt(sum(found[device.lower()][0] ** 2 for device in devices))
+
+
+def phase_average(densities):
+    """Time average of a noise power density over LO phases taken at equal steps of phase, from
+    densities in V/sqrt(Hz); returns V/sqrt(Hz)."""
+    densities = list(densities)
+    if not densities or not all(math.isfinite(d) and d >= 0 for d in densities):
+        raise MeasureError("no densities, or one that is negative or not finite")
+    return math.sqrt(sum(d**2 for d in densities) / len(densities))
+
+
+# all odd harmonics of a hard-switched quad against its fundamental, for white noise
+FOLDING = math.pi**2 / 8
+
+
+def dsb_noise_figure_db(tank_db, switch_db, post_noise, emf_gain, reference, resistance, folding=FOLDING):
+    """Double-sideband noise figure of the RF part followed by a switching mixer.
+
+    `tank_db` is the figure to the tank and `switch_db` the figure to the quad's sources, both
+    from .noise at the RF; what the mixer adds before its switches is counted `folding` times,
+    for the noise that the LO's odd harmonics fold in. `post_noise` is the IF noise density
+    (V/sqrt(Hz)) of the switches and loads, `emf_gain` the conversion gain from the source EMF
+    to the IF (V/V). The source's noise at `reference` reaches the IF from both sidebands.
+    """
+    if post_noise < 0 or emf_gain <= 0 or reference <= 0 or resistance <= 0 or folding < 1:
+        raise MeasureError("noise, gain, temperature, resistance and folding out of range")
+    if switch_db < tank_db - 0.01:
+        raise MeasureError(f"the quad's sources ({switch_db:.3f} dB) are quieter than the tank ({tank_db:.3f} dB)")
+    tank, switch = 10 ** (tank_db / 10), 10 ** (switch_db / 10)
+    source_at_if = 2.0 * 4.0 * 1.380649e-23 * reference * resistance * emf_gain**2
+    return 10.0 * math.log10(tank + folding * max(switch - tank, 0.0) + post_noise**2 / source_at_if)

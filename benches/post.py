@@ -1,14 +1,10 @@
 """Figures of the rivtoll deck benches, from what each deck left in its run folder."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import measure
-
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
 
 # signal-path devices of the headroom bench, as the deck saves them
 HEADROOM_DEVICES = [
@@ -74,16 +70,6 @@ def stability():
     print(f"ring_ratio = {measure.worst(ratios):.4g}")
 
 
-def noise():
-    v = deck_values(["lna_inoise", "tank_inoise"])
-    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    lna = measure.noise_figure_db(v["lna_inoise"], temperature, T0, 50.0)
-    tank = measure.noise_figure_db(v["tank_inoise"], temperature, T0, 50.0)
-    print(f"lna_nf_db = {lna:.3f}")
-    # estimate: the noise of the RF part up to the tank, both sidebands alike, mixer left out
-    print(f"fe_nf_db = {tank:.3f}")
-
-
 def power():
     t, (current,) = measure.read_wrdata(run_folder() / "supply.dat", 1)
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -115,7 +101,6 @@ def main(argv):
         "s11": s11,
         "balun": balun,
         "stability": stability,
-        "noise": noise,
         "power": power,
         "headroom": headroom,
     }

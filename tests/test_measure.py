@@ -260,3 +260,91 @@ def test_zero_crossing_refuses_no_bracket_or_swapped_levels():
         measure.zero_crossing_db((44.0, -0.01), (40.0, 0.03))
     with pytest.raises(MeasureError):
         measure.zero_crossing_db((40.0, 0.03), (44.0, -0.01))
+
+
+# noise of a switching mixer
+
+NOISE_RAW = Path(__file__).resolve().parent / "cases" / "noise_summary.raw"
+
+
+def test_ascii_raw_reads_names_and_values_in_order():
+    vectors = measure.read_ascii_raw(NOISE_RAW)
+    assert [name for name, _ in vectors][:3] == ["frequency", "inoise_spectrum", "onoise_n.xfe.xmix.xm3.nsg13_lv_nmos"]
+    assert dict(vectors)["frequency"] == [1e7]
+    assert dict(vectors)["onoise_spectrum"] == [pytest.approx(13e-9)]
+
+
+def test_ascii_raw_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_ascii_raw(tmp_path / "none.raw")
+    text = NOISE_RAW.read_text()
+    short = tmp_path / "short.raw"
+    short.write_text(text.rsplit("\t", 1)[0] + "\n")
+    with pytest.raises(MeasureError):
+        measure.read_ascii_raw(short)
+    complex_values = tmp_path / "complex.raw"
+    complex_values.write_text(text.replace("1.300000000000000e-08", "1.3e-08,0.0"))
+    with pytest.raises(MeasureError):
+        measure.read_ascii_raw(complex_values)
+    no_header = tmp_path / "header.raw"
+    no_header.write_text(text.replace("No. Variables: 10", ""))
+    with pytest.raises(MeasureError):
+        measure.read_ascii_raw(no_header)
+
+
+def test_device_noise_takes_totals_not_parts():
+    totals = measure.device_noise(measure.read_ascii_raw(NOISE_RAW))
+    assert totals == {"n.xfe.xmix.xm3.nsg13_lv_nmos": pytest.approx(3e-9),
+                      "n.xfe.xmix.xr7.nr1": pytest.approx(4e-9), "rrf": pytest.approx(12e-9)}
+
+
+def test_device_noise_that_does_not_add_up_fails():
+    vectors = [(name, [value[0] * 2]) if name == "onoise_spectrum" else (name, value)
+               for name, value in measure.read_ascii_raw(NOISE_RAW)]
+    with pytest.raises(MeasureError):
+        measure.device_noise(vectors)
+    with pytest.raises(MeasureError):
+        measure.device_noise([("frequency", [1e7]), ("onoise_spectrum", [1e-9])])
+
+
+def test_noise_of_listed_devices_adds_power():
+    totals = measure.device_noise(measure.read_ascii_raw(NOISE_RAW))
+    assert measure.noise_of(totals, ["xfe.xmix.xm3", "xfe.xmix.xr7"]) == pytest.approx(5e-9)
+    assert measure.noise_of(totals, ["xfe.xmix.xr7"]) == pytest.approx(4e-9)
+    with pytest.raises(MeasureError):
+        measure.noise_of(totals, ["xfe.xmix.xm3", "xfe.xmix.xm4"])
+
+
+def test_phase_average_is_a_power_mean():
+    assert measure.phase_average([1e-9, 7e-9]) == pytest.approx(5e-9)
+    assert measure.phase_average([7e-9, 1e-9]) == pytest.approx(5e-9)
+    assert measure.phase_average([2e-9] * 6) == pytest.approx(2e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_average([])
+    with pytest.raises(MeasureError):
+        measure.phase_average([1e-9, -1e-9])
+
+
+def test_dsb_noise_figure_known_answers():
+    k = 1.380649e-23
+    # a mixer that adds nothing keeps the tank's figure
+    assert measure.dsb_noise_figure_db(3.0, 3.0, 0.0, 10.0, 290, 50) == pytest.approx(3.0)
+    # switch noise equal to the source's, both sidebands, at the IF adds one to F
+    source_at_if = math.sqrt(2 * 4 * k * 290 * 50) * 10.0
+    assert measure.dsb_noise_figure_db(0.0, 0.0, source_at_if, 10.0, 290, 50) == pytest.approx(10 * math.log10(2))
+    # twice the gain quarters the IF share
+    assert measure.dsb_noise_figure_db(0.0, 0.0, source_at_if, 20.0, 290, 50) == pytest.approx(10 * math.log10(1.25))
+    # what the transconductor adds is counted pi^2/8 times
+    added = 10 * math.log10(3.0)
+    expected = 10 * math.log10(2 + math.pi**2 / 8)
+    assert measure.dsb_noise_figure_db(10 * math.log10(2), added, 0.0, 10.0, 290, 50) == pytest.approx(expected)
+    assert measure.dsb_noise_figure_db(10 * math.log10(2), added, 0.0, 10.0, 290, 50, folding=1.0) == pytest.approx(added)
+
+
+def test_dsb_noise_figure_bad_inputs_fail():
+    with pytest.raises(MeasureError):
+        measure.dsb_noise_figure_db(4.0, 3.0, 0.0, 10.0, 290, 50)
+    with pytest.raises(MeasureError):
+        measure.dsb_noise_figure_db(3.0, 3.0, 1e-9, 0.0, 290, 50)
+    with pytest.raises(MeasureError):
+        measure.dsb_noise_figure_db(3.0, 3.0, 1e-9, 10.0, 290, 50, folding=0.5)

@@ -101,9 +101,9 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | chain | command | tank gain per code (AC), mixer and detector runs, the datasheet's tone search through the model and rivtoll_trim in Icarus, then two 300 ns transients of the whole chain at the picked code, 3 dB above and 6 dB below the trip |
 | s11 | deck | one-point AC at 5.8 GHz, whole chain, code 8 |
 | power | deck | 600 ns transient, LO running, CLK stopped, mean supply current from 100 to 600 ns |
-| stability | command | stability.sp through benches/stability.py, which names Y as the netlist does: 20 ps current kicks into X, Y and the tank, 5 ns apart, the ringing left 2 to 3 ns after each kick over its first peak, and the effective Q at 5.8 GHz from that decay. The locked row's description still says 15 to 20 ns, where any tank short of an oscillator has decayed to nothing, so the bench reads the earlier window. A tank with Q of 10 leaves 0.03 there, and only a loaded Q above about 16 passes 0.1 |
+| stability | command | stability.sp through benches/stability.py, which names Y as the netlist does: 20 ps current kicks into X, Y and the tank, 5 ns apart, the ringing left 2 to 3 ns after each kick over its first peak, and the effective Q at 5.8 GHz from that decay. The locked row names this window; 15 to 20 ns, which it named before, is where any tank short of an oscillator has decayed to nothing. A tank with Q of 10 leaves 0.03 there, and only a loaded Q above about 16 passes 0.1 |
 | balun | deck | one-point AC at 5.8 GHz, balun outputs loaded by the cascode stage, code 8, and 30 mismatch samples at tt |
-| noise | deck | .noise at 5.8 GHz to the balun output and to the tank |
+| noise | command | benches/noise.py: .noise at 5.8 GHz to the balun output, to the tank and to the mixer quad's sources; a 150 ns transient at -60 dBm with the LO running for the conversion gain and the LO's swing at the quad gates; and .noise at 10 MHz with the LO held at 6 phases by currents into the quad gates. The front end's noise figure adds the mixer's shares to the tank's, an estimate (see the datasheet's limits of the simulation), all at code 8 |
 | headroom | command | headroom.sp through benches/headroom.py, which points its probes at one finger of M1 to M4 in the extracted core: 130 ns transient at -31.5 dBm with the LO running, VDS - VDSAT of every signal-path device |
 | trim | command | tank gain per code with the tank shifted by -15%, 0 and +15% (AC only), then the tone search and trim through the model |
 | loop | command | 3.3 us closed-loop transient at tt with rivtoll_trim in ngspice's d_cosim, the code read back through SCAN_OUT |
@@ -121,8 +121,12 @@ The command benches run their own decks, which are kept as plain ngspice files n
 | rf_drop.sp | tank swing of the whole chain at one code and tone, LO stopped | chain, drop |
 | chain.sp | whole chain at one code and tone, IF and comparator output | chain, drop |
 | loop.sp | closed trim loop with rivtoll_trim in d_cosim | loop |
+| noise.sp | .noise at 5.8 GHz to the balun output and to the tank | noise, and chain, trim, loop and drop for the model's noise |
+| noise_quad.sp | .noise at 5.8 GHz to the mixer quad's sources, device by device | noise |
+| noise_conv.sp | whole chain at -60 dBm with the LO running: IF and the LO's differential at the quad gates | noise |
+| noise_mixer.sp | .noise at 10 MHz, device by device, with the LO held at one phase by currents into the quad gates | noise |
 
-What a script varies is written in the deck as a `{name}` placeholder (for example `tran 5p {stop_ns}n 0 8p`), and benches/chainlib.py fills every one of them before the run. A placeholder left without a value, or a value with no placeholder, fails the bench. A bare `{vdd}` is left to ngspice, because every run sets `.param vdd` from the corner. The corner's models, cells and supply go in after the title line, and in tank_gain.sp, rf_drop.sp and chain.sp the corner's tank shift goes in as the last element.
+What a script varies is written in the deck as a `{name}` placeholder (for example `tran 5p {stop_ns}n 0 8p`), and benches/chainlib.py fills every one of them before the run. A placeholder left without a value, or a value with no placeholder, fails the bench. A bare `{vdd}` is left to ngspice, because every run sets `.param vdd` from the corner. The corner's models, cells and supply go in after the title line, and in tank_gain.sp, rf_drop.sp, chain.sp and the four noise decks the corner's tank shift goes in as the last element.
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 

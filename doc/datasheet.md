@@ -115,7 +115,7 @@ These curves are at tt and were drawn by tools/plots.py (`make plots`), which li
 
 ## Limits of the simulation
 
-- ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figures are from .noise up to the tank with the mixer left out, and the model's noise at the detector is sized from the same .noise.
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The LNA's noise figure is from .noise. The front end's double-sideband noise figure is an estimate at code 8 in three shares: the RF part to the tank, from .noise at 5.8 GHz; what the mixer adds before its switches (transconductor, bleed and their bias), from .noise at 5.8 GHz to the quad's sources, counted pi^2/8 times for the noise that the LO's odd harmonics fold in (the bound for a hard-switched quad and white noise); and the quad with its gate bias and the IF loads, from .noise at 10 MHz with the LO held at six phases over a quarter period by currents into the quad gates, averaged in power and referred to the antenna by the conversion gain of a small-tone transient. That average is exact for white noise; it takes flicker noise as if the LO did not move it and leaves out the capacitances' part at the LO's harmonics. The noise figure curve stops at the tank. The model's noise at the detector is sized from the RF part's .noise alone.
 - The coils are lumped models with a Q of 10, outside the drawn core. Magic extracts no inductance.
 - Only the drawn core is extracted (capacitance). The other blocks are schematics with the kit's junction areas and estimated wire loads.
 - Mismatch was simulated at tt only, 30 samples in CI and 300 on the balun page.

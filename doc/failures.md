@@ -93,3 +93,7 @@ The crossings run of commit e0167a6 (`make crossings`, extracted core) left the 
 ## Transients at 5.8 GHz read low with gear
 
 Every transient with the tank or the input match in it ran with ngspice's gear method and steps of at most 8 ps, about 22 steps to an RF period. Gear damps a lightly damped resonance at that step (its own loss is like a parallel Q of about 100 at 8 ps), so the tanks lost amplitude that the circuit does not lose. The chain bench's transient at ss_hot gave 25.34 dB of conversion gain, where the same deck gave 26.38 dB with gear at 2 ps and reltol=1e-4, 26.39 dB with the trapezoidal rule at 4 ps and 26.29 dB with the trapezoidal rule at 8 ps. The mixer run lost 0.16 dB (7.58 dB against 7.77 dB at 4 ps), and the headroom deck at ff_cold was 3.7 mV optimistic (63.29 mV against 59.72 mV with gear at 2 ps and 59.40 mV with the trapezoidal rule at 2.5 ps). The loop deck at tt with gear at 8 ps read the IF 1.1 dB low (1.8 dB at worst) against gear at 4 ps with reltol=1e-4, and latched code 6 with the window 4 to 7, where the fine run latched 7 with the window 4 to 9. The chain, mixer and headroom runs now use the trapezoidal rule at their old steps, and the loop uses it at 12 ps, which reads the IF 0.2 dB low (0.7 dB at worst) and latches code 6 with the window 4 to 8 in 1117 s, against 1653 s at 8 ps and 1886 s for the gear deck on the same loaded machine. These were scratch runs of the decks that the CI run of commit b400ceb wrote (extracted core), each in its own folder with one thread.
+
+## Mixer noise read at the IF from the transconductor's bias
+
+The first estimate of the mixer's noise summed the IF noise of every mixer device with the LO held at fixed phases by currents into the quad gates. At tt the gate bias resistors of the transconductor came out as its largest sources, at 66 nV/sqrt(Hz) each against 109 nV/sqrt(Hz) for the mixer in all. That is their noise at 10 MHz itself, which reaches the IF only while the LO stands still: a running, balanced quad turns baseband noise at its sources into sidebands of the LO, and what it converts to the IF is their noise near 5.8 GHz, where the coupling capacitors tie the gates to the tank. The bench now takes the devices before the switches at 5.8 GHz, through .noise to the quad's sources, and holds the LO still only for the quad, its gate bias and the IF loads, whose noise is converted by the switching itself.
