@@ -229,9 +229,13 @@ def mixer_gain(corner, amplitude):
     return measure.db20(if_peak / amplitude)
 
 
-def detector_trip(corner, guess_mv=120.0, tries=6):
+def detector_trip(corner, guess_mv=60.0, tries=6):
     """IF differential peak at which the detector output crosses the comparator reference
-    when the logic decides, interpolated in dB between two runs that bracket it."""
+    when the logic decides, interpolated in dB between two runs that bracket it.
+
+    The first two runs, at 0.7 and 1.4 times the guess, are the pair that bracketed the trip at
+    each of the four corners in the CI run of commit dd1769b (as its third run, after a guess
+    twice this one); a trip outside them takes more runs."""
     release_ns = 40
 
     def margin_at(factor):

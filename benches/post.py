@@ -73,7 +73,7 @@ def stability():
 def power():
     t, (current,) = measure.read_wrdata(run_folder() / "supply.dat", 1)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    mean = measure.mean_over(t, current, 100e-9, 600e-9)
+    mean = measure.mean_over(t, current, 100e-9, 200e-9)
     print(f"supply_ma = {mean * 1e3:.4f}")
     print(f"power_mw = {vdd * mean * 1e3:.4f}")
 
