@@ -18,7 +18,7 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 078d195 (`.ci/run`, `signoff run signoff/rivtoll.toml`), whose last line was SIGNOFF PASS for rivtoll and for rf_core. Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit 43d2c7f (`.ci/run`, `signoff run signoff/rivtoll.toml`), whose last line was SIGNOFF PASS for rivtoll and for rf_core. Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below comes from the CI run on a clean clone of commit 078d195 (`.c
 | Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.39 dB | 0.18 dB | 0.61 dB | 0.69 dB | extracted, chain |
 | Headroom, VDS - VDSAT (own row) | >= 50 mV | 80.9 mV | 58.1 mV | 60.5 mV | 59.9 mV | extracted, headroom |
 | LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.2 dB | 3.1 dB | 3.0 dB | extracted, noise |
-| Front-end DSB noise figure, estimate (stretch) | <= 6 dB | 5.6 dB | 7.8 dB | 4.7 dB | 4.4 dB | estimate from .noise to the tank, mixer left out, noise |
+| Front-end DSB noise figure, estimate with the mixer (stretch) | <= 6 dB | 6.4 dB | 9.8 dB | 5.7 dB | 4.9 dB | extracted, estimate: .noise at 5.8 GHz to the tank and to the mixer quad's sources, .noise at 10 MHz with the LO held at six phases, and a small-tone transient for the conversion gain; noise |
 
 `signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The trim logic goes through the stock OpenROAD flow in the flow bench, whose three rows (setup and hold slack at the slow and fast corners with a 5% derate, and routing violations) are met. The open items stand in signoff/pending. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending).
 
@@ -100,7 +100,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 |---|---|---|
 | chain | command | tank gain per code (AC), mixer and detector runs, the datasheet's tone search through the model and rivtoll_trim in Icarus, then two 300 ns transients of the whole chain at the picked code, 3 dB above and 6 dB below the trip |
 | s11 | deck | one-point AC at 5.8 GHz, whole chain, code 8 |
-| power | deck | 600 ns transient, LO running, CLK stopped, mean supply current from 100 to 600 ns |
+| power | deck | 200 ns transient, LO running, CLK stopped, mean supply current from 100 to 200 ns |
 | stability | command | stability.sp through benches/stability.py, which names Y as the netlist does: 20 ps current kicks into X, Y and the tank, 5 ns apart, the ringing left 2 to 3 ns after each kick over its first peak, and the effective Q at 5.8 GHz from that decay. The locked row names this window; 15 to 20 ns, which it named before, is where any tank short of an oscillator has decayed to nothing. A tank with Q of 10 leaves 0.03 there, and only a loaded Q above about 16 passes 0.1 |
 | balun | deck | one-point AC at 5.8 GHz, balun outputs loaded by the cascode stage, code 8, and 30 mismatch samples at tt |
 | noise | command | benches/noise.py: .noise at 5.8 GHz to the balun output, to the tank and to the mixer quad's sources; a 150 ns transient at -60 dBm with the LO running for the conversion gain and the LO's swing at the quad gates; and .noise at 10 MHz with the LO held at 6 phases by currents into the quad gates. The front end's noise figure adds the mixer's shares to the tank's, an estimate (see the datasheet's limits of the simulation), all at code 8 |
@@ -130,7 +130,7 @@ What a script varies is written in the deck as a `{name}` placeholder (for examp
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 
-The CI run above (green, SIGNOFF PASS) took 1527 s (25 minutes) on 8 cores. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 18 minutes, and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9), as the scratch runs in the failure notes show.
+The CI run above (green, SIGNOFF PASS) took 1584 s (26 minutes) on 8 cores. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 20 minutes (17 minutes in a scratch run of the same deck alone on the idle machine, the deck that the CI run of commit dd1769b wrote), and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9), as the scratch runs in the failure notes show.
 
 ## Open items
 

@@ -70,7 +70,7 @@ A reset returns the code to 8, which can lose several dB of gain on a part whose
 
 ## Characteristics
 
-Figures are from the CI run of commit 078d195 (`signoff run signoff/rivtoll.toml`, every figure the same as in the run of commit 26af087) at the four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side.
+Figures are from the CI run of commit 43d2c7f (`signoff run signoff/rivtoll.toml`; every figure but the front end's noise figure, which that run estimates with the mixer for the first time, the same at the precision given here as in the run of commit 078d195) at the four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Figures are from the CI run of commit 078d195 (`signoff run signoff/rivtoll.toml
 | Smallest VDS - VDSAT in the signal path at -31.5 dBm | 58.1 | 80.9 | | mV | extracted |
 | Ringing 2 to 3 ns after a current kick | | 0.0013 | 0.0018 | ratio | extracted |
 | LNA noise figure at 5.8 GHz | 3.0 | 3.8 | 5.2 | dB | extracted, .noise |
-| Front-end DSB noise figure to the tank, mixer left out | 4.4 | 5.6 | 7.8 | dB | extracted, .noise estimate |
+| Front-end DSB noise figure with the mixer, at code 8 | 4.9 | 6.4 | 9.8 | dB | extracted, estimate from .noise |
 | Tone over the trip after the trim procedure | 2.56 | | 3.48 | dB | model with logic |
 | Trim loss against the best code, tank -15% to +15% | 0 | 0 | 0.04 | dB | model with logic |
 | Closed trim loop at tt, trim loss (code 6, best 7) | | 0.18 | | dB | extracted with logic |
@@ -95,7 +95,7 @@ Figures are from the CI run of commit 078d195 (`signoff run signoff/rivtoll.toml
 
 The gain drop at -31.5 dBm comes from the model. Against whole-chain transients at -60 and -31.5 dBm it is within 0.05 dB at the four corners (0.24 dB from transistors and 0.27 dB from the model at tt, doc/model_drop.md, `make model-drop` on commit 984d70f, extracted core).
 
-The trim logic was taken through the stock OpenROAD flow (flow bench, CI run of commit 078d195). At 80 MHz with a 5% derate it has 1.72 ns of setup slack at the slow Liberty corner (1.08 V, 125 C) and 0.13 ns of hold slack at the fast one (1.32 V, -40 C), with no routing violation.
+The trim logic was taken through the stock OpenROAD flow (flow bench, CI run of commit 43d2c7f). At 80 MHz with a 5% derate it has 1.72 ns of setup slack at the slow Liberty corner (1.08 V, 125 C) and 0.13 ns of hold slack at the fast one (1.32 V, -40 C), with no routing violation.
 
 ## Curves
 
@@ -115,7 +115,7 @@ These curves are at tt and were drawn by tools/plots.py (`make plots`), which li
 
 ## Limits of the simulation
 
-- ngspice has no periodic noise analysis, and its devices are silent in transient. The LNA's noise figure is from .noise. The front end's double-sideband noise figure is an estimate at code 8 in three shares: the RF part to the tank, from .noise at 5.8 GHz; what the mixer adds before its switches (transconductor, bleed and their bias), from .noise at 5.8 GHz to the quad's sources, counted pi^2/8 times for the noise that the LO's odd harmonics fold in (the bound for a hard-switched quad and white noise); and the quad with its gate bias and the IF loads, from .noise at 10 MHz with the LO held at six phases over a quarter period by currents into the quad gates, averaged in power and referred to the antenna by the conversion gain of a small-tone transient. That average is exact for white noise; it takes flicker noise as if the LO did not move it and leaves out the capacitances' part at the LO's harmonics. The noise figure curve stops at the tank. The model's noise at the detector is sized from the RF part's .noise alone.
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The LNA's noise figure is from .noise. The front end's double-sideband noise figure is an estimate at code 8 in three shares: the RF part to the tank, from .noise at 5.8 GHz; what the mixer adds before its switches (transconductor, bleed and their bias), from .noise at 5.8 GHz to the quad's sources, counted pi^2/8 times for the noise that the LO's odd harmonics fold in (the bound for a hard-switched quad and white noise); and the quad with its gate bias and the IF loads, from .noise at 10 MHz with the LO held at six phases over a quarter period by currents into the quad gates, averaged in power and referred to the antenna by the conversion gain of a small-tone transient. That average is exact for white noise; it takes flicker noise as if the LO did not move it and leaves out the capacitances' part at the LO's harmonics. At tt (CI run of commit 43d2c7f) the figure is 5.61 dB to the tank and 5.95 dB to the quad's sources, and the switches and loads bring it to 6.39 dB. At ss_hot the three are 7.81, 8.78 and 9.83 dB: the conversion gain at code 8 is 24.7 dB there against 30.5 dB at tt, so the switches' noise counts for more at the antenna. The noise figure curve stops at the tank. The model's noise at the detector is sized from the RF part's .noise alone.
 - The coils are lumped models with a Q of 10, outside the drawn core. Magic extracts no inductance.
 - Only the drawn core is extracted (capacitance). The other blocks are schematics with the kit's junction areas and estimated wire loads.
 - Mismatch was simulated at tt only, 30 samples in CI and 300 on the balun page.

@@ -97,3 +97,7 @@ Every transient with the tank or the input match in it ran with ngspice's gear m
 ## Mixer noise read at the IF from the transconductor's bias
 
 The first estimate of the mixer's noise summed the IF noise of every mixer device with the LO held at fixed phases by currents into the quad gates. At tt the gate bias resistors of the transconductor came out as its largest sources, at 66 nV/sqrt(Hz) each against 109 nV/sqrt(Hz) for the mixer in all. That is their noise at 10 MHz itself, which reaches the IF only while the LO stands still: a running, balanced quad turns baseband noise at its sources into sidebands of the LO, and what it converts to the IF is their noise near 5.8 GHz, where the coupling capacitors tie the gates to the tank. The bench now takes the devices before the switches at 5.8 GHz, through .noise to the quad's sources, and holds the LO still only for the quad, its gate bias and the IF loads, whose noise is converted by the switching itself.
+
+## CI over 30 minutes with the noise bench
+
+The CI run of commit dd1769b, the first with the mixer in the noise bench, was green but took 1853 s. The loop bench sets the wall time: signoff starts it after the benches whose rows come before its row in the limits file, and its transient started 309 s after signoff began the rivtoll rows, after the power run (252 s) and the twelve trim runs had taken their places. The transient then took 1338 s, where the same deck took 1037 s in a scratch run alone on the idle machine, and the planted faults took 187 s after it. Scratch runs showed why the shared machine costs so much: a 60 ns piece of the loop deck took 18.3 s with seven copies of itself beside it, but 23.7 s beside seven of the chain's transients. Two changes that move no figure brought it back. The power run now averages over 100 to 200 ns in place of 100 to 600 ns, which changed the mean of the current that the same run wrote by 0.003%. The detector's trip search starts at the pair of levels that bracketed the trip at every corner (it used to start one level higher and always needed a third run), so every model build has one transient less and gives the same trip. In the CI run of commit 43d2c7f the loop's transient started 227 s after signoff began the rivtoll rows and took 1185 s, the faults took 154 s, CI took 1584 s, and every figure was as before.
