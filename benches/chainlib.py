@@ -178,13 +178,18 @@ def balun_balance(corner):
 NOISE_CODE = 8
 
 
+def rf_noise(corner, name="noise"):
+    """Input-referred noise densities (V/sqrt(Hz), to the source EMF) of the LNA to the balun
+    output and of the RF part to the tank, from noise.sp at NOISE_CODE with the tank shift."""
+    log = run_ngspice(corner, name, bench_deck(corner, "benches/noise.sp", {"code": NOISE_CODE}, shifted=True))
+    return measure.parse_figures(log, ["lna_inoise", "tank_inoise"])
+
+
 def input_noise_nv(corner):
     """Noise of the RF part up to the tank, referred to the available source voltage, in
     nV/sqrt(Hz), from the noise deck's .noise (the mixer's own noise is left out)."""
-    log = run_ngspice(corner, "noise", bench_deck(corner, "benches/noise.sp", {"code": NOISE_CODE}, shifted=True))
-    v = measure.parse_figures(log, ["tank_inoise"])
     # ngspice refers it to the source EMF, which is twice the available voltage
-    return v["tank_inoise"] / 2 * 1e9
+    return rf_noise(corner)["tank_inoise"] / 2 * 1e9
 
 
 def tone_search(corner, params_path, probe=None):

@@ -83,8 +83,7 @@ def main():
     corner = chainlib.Corner()
     temperature = corner.temp + 273.15
 
-    log = chainlib.run_ngspice(corner, "noise_rf", chainlib.bench_deck(corner, "benches/noise.sp", {"code": CODE}, shifted=True))
-    v = measure.parse_figures(log, ["lna_inoise", "tank_inoise"])
+    v = chainlib.rf_noise(corner, "noise_rf")
     lna_db = measure.noise_figure_db(v["lna_inoise"], temperature, T0, SOURCE_OHM)
     tank_db = measure.noise_figure_db(v["tank_inoise"], temperature, T0, SOURCE_OHM)
 

@@ -264,20 +264,59 @@ def test_zero_crossing_refuses_no_bracket_or_swapped_levels():
 
 # noise of a switching mixer
 
-NOISE_RAW = Path(__file__).resolve().parent / "cases" / "noise_summary.raw"
+# A made-up noise plot in ngspice's ascii raw format, with a per-device summary as
+# `.noise ... 1` writes it (a device's total, then its parts, one part named twice as ngspice
+# does): three devices of 3, 4 and 12 nV/sqrt(Hz) whose powers add up to the 13 nV/sqrt(Hz)
+# of onoise_spectrum.
+NOISE_SUMMARY = """Title: * made-up noise plot with a per-device summary, in ngspice's ascii raw format
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 10
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_n.xfe.xmix.xm3.nsg13_lv_nmos\tvoltage-density
+\t3\tonoise_n.xfe.xmix.xm3.nsg13_lv_nmos_flicker\tvoltage-density
+\t4\tonoise_n.xfe.xmix.xm3.nsg13_lv_nmos_flicker\tvoltage-density
+\t5\tonoise_n.xfe.xmix.xm3.nsg13_lv_nmos_idid\tvoltage-density
+\t6\tonoise_n.xfe.xmix.xr7.nr1\tvoltage-density
+\t7\tonoise_n.xfe.xmix.xr7.nr1_body\tvoltage-density
+\t8\tonoise_rrf\tvoltage-density
+\t9\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.000000000000000e+07
+\t2.000000000000000e-10
+\t3.000000000000000e-09
+\t1.000000000000000e-09
+\t0.000000000000000e+00
+\t2.828427124746190e-09
+\t4.000000000000000e-09
+\t4.000000000000000e-09
+\t1.200000000000000e-08
+\t1.300000000000000e-08
+
+"""
 
 
-def test_ascii_raw_reads_names_and_values_in_order():
-    vectors = measure.read_ascii_raw(NOISE_RAW)
+@pytest.fixture
+def noise_raw(tmp_path):
+    path = tmp_path / "noise_summary.raw"
+    path.write_text(NOISE_SUMMARY)
+    return path
+
+
+def test_ascii_raw_reads_names_and_values_in_order(noise_raw):
+    vectors = measure.read_ascii_raw(noise_raw)
     assert [name for name, _ in vectors][:3] == ["frequency", "inoise_spectrum", "onoise_n.xfe.xmix.xm3.nsg13_lv_nmos"]
     assert dict(vectors)["frequency"] == [1e7]
     assert dict(vectors)["onoise_spectrum"] == [pytest.approx(13e-9)]
 
 
-def test_ascii_raw_missing_or_garbled_fails(tmp_path):
+def test_ascii_raw_missing_or_garbled_fails(tmp_path, noise_raw):
     with pytest.raises(MeasureError):
         measure.read_ascii_raw(tmp_path / "none.raw")
-    text = NOISE_RAW.read_text()
+    text = NOISE_SUMMARY
     short = tmp_path / "short.raw"
     short.write_text(text.rsplit("\t", 1)[0] + "\n")
     with pytest.raises(MeasureError):
@@ -292,23 +331,23 @@ def test_ascii_raw_missing_or_garbled_fails(tmp_path):
         measure.read_ascii_raw(no_header)
 
 
-def test_device_noise_takes_totals_not_parts():
-    totals = measure.device_noise(measure.read_ascii_raw(NOISE_RAW))
+def test_device_noise_takes_totals_not_parts(noise_raw):
+    totals = measure.device_noise(measure.read_ascii_raw(noise_raw))
     assert totals == {"n.xfe.xmix.xm3.nsg13_lv_nmos": pytest.approx(3e-9),
                       "n.xfe.xmix.xr7.nr1": pytest.approx(4e-9), "rrf": pytest.approx(12e-9)}
 
 
-def test_device_noise_that_does_not_add_up_fails():
+def test_device_noise_that_does_not_add_up_fails(noise_raw):
     vectors = [(name, [value[0] * 2]) if name == "onoise_spectrum" else (name, value)
-               for name, value in measure.read_ascii_raw(NOISE_RAW)]
+               for name, value in measure.read_ascii_raw(noise_raw)]
     with pytest.raises(MeasureError):
         measure.device_noise(vectors)
     with pytest.raises(MeasureError):
         measure.device_noise([("frequency", [1e7]), ("onoise_spectrum", [1e-9])])
 
 
-def test_noise_of_listed_devices_adds_power():
-    totals = measure.device_noise(measure.read_ascii_raw(NOISE_RAW))
+def test_noise_of_listed_devices_adds_power(noise_raw):
+    totals = measure.device_noise(measure.read_ascii_raw(noise_raw))
     assert measure.noise_of(totals, ["xfe.xmix.xm3", "xfe.xmix.xr7"]) == pytest.approx(5e-9)
     assert measure.noise_of(totals, ["xfe.xmix.xr7"]) == pytest.approx(4e-9)
     with pytest.raises(MeasureError):

@@ -17,5 +17,3 @@ The tank gain per code follows a parallel resonance at 5.8 GHz with one unit of 
 The noise cases use 0.857 nV/sqrt(Hz), the figure that the model's parameters held at tt in `make model-drop` on commit 984d70f (extracted core), at the tone the datasheet's procedure sets.
 
 The `flow_*` files are made-up excerpts of the flow's reports for `tests/test_flowreport.py`. `flow_sta_slow.rpt` and `flow_sta_fast.rpt` are OpenSTA corner reports (the fast one with a hold violation), `flow_sta_garbled.rpt` is one whose timer never read its Liberty, and `flow_route.log` with `flow_route_drc.rpt` is a detailed route that ended with 2 violations.
-
-`noise_summary.raw` is a made-up noise plot in ngspice's ascii raw format, with a per-device summary as `.noise ... 1` writes it (a device's total, then its parts, one part named twice as ngspice does): three devices of 3, 4 and 12 nV/sqrt(Hz) whose powers add up to the 13 nV/sqrt(Hz) of onoise_spectrum, for `tests/test_measure.py`.
