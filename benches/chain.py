@@ -9,7 +9,7 @@ from chainlib import MeasureError
 
 
 def main():
-    corner = chainlib.Corner()
+    corner = chainlib.Corner(applies=("tank_shift", "lo_db"))
 
     model = chainlib.chain_model(corner)
     best, gains, trip_mv, params = model["best"], model["gains"], model["trip_mv"], model["params"]
@@ -38,6 +38,7 @@ def main():
     print(f"rf_drop_db = {model['rf_drop']:.3f}")
     print(f"mixer_drop_db = {model['mixer_drop']:.3f}")
     print(f"mixer_range_drop_db = {model['range_drop']:.3f}")
+    print(f"if_noise_mhz = {model['noise_mhz']:.2f}")
     print(f"conv_gain_db = {conv_gain:.3f}")
     print(f"detect_errors = {errors}")
     print(f"compression_db = {search['compression_db']:.3f}")

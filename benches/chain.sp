@@ -1,5 +1,5 @@
 * chain: whole chain at one code and tone, LO and clock running, detector released at release_ns
-.param rf_ac=0 rf_avail={avail} lo_on=1 code={code}
+.param rf_ac=0 rf_avail={avail} lo_on=1 lo_db={lo_db} code={code}
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_drive.spice
 vdrst drsts 0 pulse({vdd} 0 {release_ns}n 50p 50p 1 2)

@@ -15,11 +15,21 @@ F_LO = 5.79e9
 F_IF = 10e6
 CLOCK_NS = 12.5
 
+# tone levels at the antenna: the small-signal reference and the compression point
+SMALL_DBM = -60.0
+LARGE_DBM = -31.5
+
+
+# what signoff sets for every run; any other SIGNOFF_ name is a condition of the row
+RUN_NAMES = {"CAP", "CORNER", "DIR", "HBT", "HEADER", "NETLIST", "PROCESS", "RES", "SEED", "TEMP", "VDD"}
+
 
 class Corner:
-    """What signoff hands a command bench: corner, models, cells and run folder."""
+    """What signoff hands a command bench: corner, models, cells, run folder and the row's
+    conditions. A bench names the conditions that it applies (tank_shift, lo_db), and any other
+    condition fails it rather than run without it."""
 
-    def __init__(self, environ=os.environ):
+    def __init__(self, environ=os.environ, applies=()):
         try:
             self.name = environ["SIGNOFF_CORNER"]
             self.vdd = float(environ["SIGNOFF_VDD"])
@@ -29,10 +39,16 @@ class Corner:
             self.folder = Path(environ["SIGNOFF_DIR"])
         except KeyError as error:
             raise MeasureError(f"{error.args[0]} is not set") from error
+        conditions = {key[len("SIGNOFF_"):].lower(): value for key, value in environ.items()
+                      if key.startswith("SIGNOFF_") and key[len("SIGNOFF_"):] not in RUN_NAMES}
+        ignored = sorted(set(conditions) - set(applies))
+        if ignored:
+            raise MeasureError(f"this bench does not apply {', '.join(ignored)}")
         try:
-            self.shift = float(environ.get("SIGNOFF_TANK_SHIFT", "0"))
+            self.shift = float(conditions.get("tank_shift", "0"))
+            self.lo_db = float(conditions.get("lo_db", "0"))
         except ValueError as error:
-            raise MeasureError(f"tank shift: {error}") from error
+            raise MeasureError(f"condition: {error}") from error
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"{path} missing")
@@ -72,9 +88,14 @@ def fill(text, values):
 
 
 def bench_deck(corner, relative, values=None, shifted=False):
-    """A bench deck file filled with `values` on this corner's models, cells and supply. With
-    `shifted` the corner's tank shift goes in as the last element before the control block."""
-    title, body = fill(project_file(relative), values or {}).split("\n", 1)
+    """A bench deck file filled with `values` on this corner's models, cells and supply. A deck
+    that drives the LO from {lo_db} gets the corner's LO level. With `shifted` the corner's tank
+    shift goes in as the last element before the control block."""
+    text = project_file(relative)
+    values = dict(values or {})
+    if "{lo_db}" in text:
+        values.setdefault("lo_db", f"{corner.lo_db:g}")
+    title, body = fill(text, values).split("\n", 1)
     if shifted:
         if "\n.control\n" not in body:
             raise MeasureError(f"{relative} has no control block")
@@ -148,12 +169,16 @@ def ac_gains(corner):
 DETECTOR_TAU_NS = 1.0
 
 
-# IF noise bandwidth into the detector: the mixer load's 55 MHz pole, times pi/2
-IF_NOISE_MHZ = 86.0
+def if_noise_mhz(corner):
+    """Noise bandwidth of the IF at the detector, in MHz, from the mixer's differential IF
+    impedance with the LO stopped (an .ac run of this corner), referred to the 10 MHz IF."""
+    run_ngspice(corner, "if_band", bench_deck(corner, "benches/if_band.sp", {"name": "if_band"}))
+    f, (z,) = measure.read_wrdata(corner.folder / "if_band.dat", 1)
+    return measure.noise_bandwidth(f, z, F_IF) / 1e6
 
 
 def write_model_params(path, gains_db, trip_mv, tau_ns, limit_mv, balance=(0.0, 0.0), noise_nv=0.0,
-                       latch_ns=1.0):
+                       noise_mhz=1.0, latch_ns=1.0):
     """The model's parameter file, one value a line with its unit."""
     if len(gains_db) != 16:
         raise MeasureError("model needs 16 gains")
@@ -161,7 +186,7 @@ def write_model_params(path, gains_db, trip_mv, tau_ns, limit_mv, balance=(0.0, 
         ("trip_mv", trip_mv, "mV"), ("tau_ns", tau_ns, "ns"), ("limit_mv", limit_mv, "mV"),
         ("latch_ns", latch_ns, "ns"), ("imbalance_db", balance[0], "dB"),
         ("phase_error_deg", balance[1], "deg"), ("noise_nv", noise_nv, "nV/rtHz"),
-        ("noise_mhz", IF_NOISE_MHZ, "MHz"),
+        ("noise_mhz", noise_mhz, "MHz"),
     ]
     values += [(f"gain_db_{code}", gain, "dB") for code, gain in enumerate(gains_db)]
     Path(path).write_text("".join(f"{name} {value:.6g} {unit}\n" for name, value, unit in values))
@@ -278,26 +303,27 @@ def chain_model(corner, compression=True):
     (transients) set the soft limit, and without it the model stays linear."""
     tank_db = ac_gains(corner)
     best = measure.best_code(tank_db)
-    small = measure.available_voltage(-60.0) * 10 ** (tank_db[best] / 20)
+    small = measure.available_voltage(SMALL_DBM) * 10 ** (tank_db[best] / 20)
     mixer_db = mixer_gain(corner, small)
     gains = [g + mixer_db for g in tank_db]
     model = {"tank_db": tank_db, "best": best, "gains": gains, "mixer_db": mixer_db}
 
     limit_mv = 1e6
     if compression:
-        large = measure.available_voltage(-31.5) * 10 ** (tank_db[best] / 20)
+        large = measure.available_voltage(LARGE_DBM) * 10 ** (tank_db[best] / 20)
         model["mixer_drop"] = mixer_db - mixer_gain(corner, large)
         model["range_drop"] = mixer_db - mixer_gain(corner, 1.5 * large)
         model["rf_drop"] = rf_compression(corner, best)
-        linear_mv = measure.available_voltage(-31.5) * 10 ** (gains[best] / 20) * 1e3
+        linear_mv = measure.available_voltage(LARGE_DBM) * 10 ** (gains[best] / 20) * 1e3
         limit_mv = limit_for(model["rf_drop"] + model["mixer_drop"], linear_mv)
 
     model["trip_mv"], _ = detector_trip(corner)
     model["balance"] = balun_balance(corner)
     model["noise_nv"] = input_noise_nv(corner)
     model["params"] = corner.folder / "model.par"
+    model["noise_mhz"] = if_noise_mhz(corner)
     write_model_params(model["params"], gains, model["trip_mv"], DETECTOR_TAU_NS, limit_mv,
-                       model["balance"], model["noise_nv"])
+                       model["balance"], model["noise_nv"], model["noise_mhz"])
     return model
 
 
@@ -312,7 +338,7 @@ def rf_deck(corner, code, dbm):
     return bench_deck(corner, "benches/rf_drop.sp", {"avail": f"{avail:.6e}", "code": code}, shifted=True)
 
 
-def rf_compression(corner, code, large_dbm=-31.5, small_dbm=-60.0):
+def rf_compression(corner, code, large_dbm=LARGE_DBM, small_dbm=SMALL_DBM):
     """Gain drop to the tank at a large tone against a small one, whole chain, LO off."""
     gains = []
     for dbm in (small_dbm, large_dbm):

@@ -7,12 +7,12 @@ import chainlib
 import measure
 from chainlib import MeasureError
 
-SMALL_DBM = -60.0
-LARGE_DBM = -31.5
+SMALL_DBM = chainlib.SMALL_DBM
+LARGE_DBM = chainlib.LARGE_DBM
 
 
 def main():
-    corner = chainlib.Corner()
+    corner = chainlib.Corner(applies=("tank_shift", "lo_db"))
     model = chainlib.chain_model(corner)
     code = model["best"]
 

@@ -9,11 +9,7 @@ xfe rfin lop lon ifp ifn ibias ith clk b0 b1 b2 b3 drst cmp vdd 0 rivtoll_fe
 vrf rfsrc 0 dc 0 ac {rf_ac} sin(0 {2*rf_avail} 5.8g 0 0 0)
 rrf rfsrc rfin 50
 
-* LO from 50 ohm each side, 0.3 V peak available per side
-vlop lops 0 dc 0 sin(0 {0.6*lo_on} 5.79g 0 0 0)
-rlop lops lop 50
-vlon lons 0 dc 0 sin(0 {-0.6*lo_on} 5.79g 0 0 0)
-rlon lons lon 50
+.include $ROOT/benches/lo.spice
 
 * reference currents drawn from VDD
 iibias vdd ibias 50u

@@ -39,13 +39,17 @@ def finger_names(netlist_text):
 
 
 def main():
-    corner = chainlib.Corner()
+    corner = chainlib.Corner(applies=("tank_shift", "lo_db"))
     names = finger_names(corner.netlist.read_text())
 
-    deck = chainlib.project_file("benches/headroom.sp").split("\n", 1)[1]
+    # the swing of the trimmed part: the best code for this tank
+    best = measure.best_code(chainlib.ac_gains(corner))
+    values = {"avail": f"{measure.available_voltage(chainlib.LARGE_DBM):.6e}", "code": best}
+    deck = chainlib.bench_deck(corner, "benches/headroom.sp", values, shifted=True)
     for path, finger in names.items():
         deck = deck.replace(f"xfe.xcore.{path}.", f"xfe.xcore.{finger}.")
-    chainlib.run_bench_deck(corner, "headroom", deck)
+    chainlib.run_ngspice(corner, "headroom", deck)
+    print(f"code = {best}")
 
     # back to the schematic's names, which post.py reads
     data = corner.folder / "headroom.dat"

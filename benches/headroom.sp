@@ -1,5 +1,5 @@
-* headroom: VDS and VDSAT of the signal-path devices at -31.5 dBm, LO running, code 8
-.param rf_ac=0 rf_avail=8.4e-3 lo_on=1 code=8
+* headroom: VDS and VDSAT of the signal-path devices at -31.5 dBm, LO running, at the best code
+.param rf_ac=0 rf_avail={avail} lo_on=1 lo_db={lo_db} code={code}
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_drive.spice
 vclk clk 0 0

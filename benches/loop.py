@@ -13,7 +13,7 @@ STOP_NS = SCAN_NS + 14 * CLOCK_NS + 20
 
 
 def main():
-    corner = chainlib.Corner()
+    corner = chainlib.Corner(applies=("tank_shift", "lo_db"))
 
     tank_db, best, _, _, params = chainlib.linear_model(corner)
     search = chainlib.tone_search(corner, params)
@@ -29,7 +29,7 @@ def main():
         "avail": f"{measure.available_voltage(tone_dbm):.6e}", "supply": corner.vdd, "threshold": corner.vdd / 2,
         "scan_ns": SCAN_NS, "stop_ns": STOP_NS,
     }
-    deck = chainlib.bench_deck(corner, "benches/loop.sp", values)
+    deck = chainlib.bench_deck(corner, "benches/loop.sp", values, shifted=True)
     chainlib.run_ngspice(corner, "loop", deck)
     t, (scan_out, done) = measure.read_wrdata(corner.folder / "loop.dat", 2)
 

@@ -1,5 +1,5 @@
 * loop: closed trim loop, every block on transistors and rivtoll_trim in d_cosim
-.param rf_ac=0 rf_avail={avail} lo_on=1 code=8
+.param rf_ac=0 rf_avail={avail} lo_on=1 lo_db={lo_db} code=8
 .include $ROOT/benches/fixture.spice
 
 * clock, shared by the comparator and the logic

@@ -392,3 +392,24 @@ def dsb_noise_figure_db(tank_db, switch_db, post_noise, emf_gain, reference, res
     tank, switch = 10 ** (tank_db / 10), 10 ** (switch_db / 10)
     source_at_if = 2.0 * 4.0 * 1.380649e-23 * reference * resistance * emf_gain**2
     return 10.0 * math.log10(tank + folding * max(switch - tank, 0.0) + post_noise**2 / source_at_if)
+
+
+def noise_bandwidth(frequency, magnitude, reference):
+    """Noise bandwidth (Hz) of a response sampled from near DC upward: the integral of its
+    power over frequency, over its power at `reference`, trapezoidal in frequency."""
+    f = np.asarray(frequency, dtype=float)
+    h = np.asarray(magnitude, dtype=float)
+    if f.size != h.size or f.size < 3:
+        raise MeasureError("frequency and magnitude vectors are short or of unequal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies must be finite and rising, magnitudes finite")
+    if not f[0] <= reference <= f[-1]:
+        raise MeasureError(f"reference {reference:g} Hz outside {f[0]:g} to {f[-1]:g} Hz")
+    if h[-1] ** 2 > 1e-3 * np.max(h) ** 2:
+        raise MeasureError("the response has not fallen 30 dB by the last frequency")
+    at_reference = np.interp(reference, f, h)
+    if at_reference <= 0:
+        raise MeasureError("no response at the reference frequency")
+    power = h ** 2
+    # the band below the first point is taken flat at its value
+    return float((np.sum((power[1:] + power[:-1]) / 2 * np.diff(f)) + power[0] * f[0]) / at_reference ** 2)

@@ -17,11 +17,8 @@ rrfp rfps rfp 50
 vrfn rfns vdd dc 0 sin(0 -{rf_peak} 5.8g 0 0 0)
 rrfn rfns rfn 50
 
-* LO, 0.3 V peak available a side
-vlop lops 0 dc 0 sin(0 0.6 5.79g 0 0 0)
-rlop lops lop 50
-vlon lons 0 dc 0 sin(0 -0.6 5.79g 0 0 0)
-rlon lons lon 50
+.param lo_on=1 lo_db={lo_db}
+.include $ROOT/benches/lo.spice
 
 * detector reset and clock
 vdrst drsts 0 pulse({vdd} 0 40n 50p 50p 1 2)

@@ -80,7 +80,7 @@ def switch_figure(corner, temperature):
 
 
 def main():
-    corner = chainlib.Corner()
+    corner = chainlib.Corner(applies=("tank_shift",))
     temperature = corner.temp + 273.15
 
     v = chainlib.rf_noise(corner, "noise_rf")

@@ -1,5 +1,5 @@
 * noise: LNA and RF-part noise at 5.8 GHz from .noise, to the balun output and to the tank
-.param rf_ac=1 rf_avail=0 lo_on=0 code={code}
+.param rf_ac=1 rf_avail=0 lo_on=0 lo_db=0 code={code}
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_drive.spice
 vclk clk 0 0

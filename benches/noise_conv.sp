@@ -1,5 +1,5 @@
 * noise_conv: small-tone conversion gain of the front end at one code, and the LO's swing at the quad gates
-.param rf_ac=0 rf_avail={avail} lo_on=1 code={code}
+.param rf_ac=0 rf_avail={avail} lo_on=1 lo_db=0 code={code}
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_drive.spice
 vclk clk 0 0

@@ -1,5 +1,5 @@
 * noise_mixer: the mixer's own IF noise at 10 MHz, with the LO held at one phase by currents into the quad gates
-.param rf_ac=1 rf_avail=0 lo_on=0 code={code}
+.param rf_ac=1 rf_avail=0 lo_on=0 lo_db=0 code={code}
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_drive.spice
 vclk clk 0 0

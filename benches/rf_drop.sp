@@ -1,5 +1,5 @@
 * rf drop: tank swing of the whole chain at one code and tone, LO and clock stopped
-.param rf_ac=0 rf_avail={avail} lo_on=0 code={code}
+.param rf_ac=0 rf_avail={avail} lo_on=0 lo_db=0 code={code}
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_drive.spice
 vdrst drst 0 0

@@ -1,5 +1,5 @@
 * s11: input reflection at 5.8 GHz against 50 ohm, whole chain at code 8
-.param rf_ac=1 rf_avail=0 lo_on=0 code=8
+.param rf_ac=1 rf_avail=0 lo_on=0 lo_db=0 code=8
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_drive.spice
 vclk clk 0 0

@@ -1,5 +1,5 @@
 * stability: ringing after a 20 ps current kick into X (1 ns), Y (6 ns) and the tank (11 ns)
-.param rf_ac=0 rf_avail=0 lo_on=0 code=8
+.param rf_ac=0 rf_avail=0 lo_on=0 lo_db=0 code=8
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_drive.spice
 vclk clk 0 0

@@ -1,5 +1,5 @@
 * tank gain: AC gain from the available source voltage to the tank at 5.8 GHz, per code
-.param rf_ac=1 rf_avail=0 lo_on=0 code=0
+.param rf_ac=1 rf_avail=0 lo_on=0 lo_db=0 code=0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_drive.spice
 vdrst drst 0 0

@@ -9,7 +9,7 @@ from chainlib import MeasureError
 
 
 def main():
-    corner = chainlib.Corner()
+    corner = chainlib.Corner(applies=("tank_shift", "lo_db"))
 
     tank_db, best, gains, trip_mv, params = chainlib.linear_model(corner)
     search = chainlib.tone_search(corner, params)

@@ -13,7 +13,7 @@ from measure import MeasureError  # noqa: E402
 RESONATING_F = 2.5787e-13
 
 
-def environ_with(tmp_path, shift=None):
+def environ_with(tmp_path, shift=None, lo_db=None):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* models\n")
@@ -25,11 +25,13 @@ def environ_with(tmp_path, shift=None):
     }
     if shift is not None:
         environ["SIGNOFF_TANK_SHIFT"] = shift
+    if lo_db is not None:
+        environ["SIGNOFF_LO_DB"] = lo_db
     return environ
 
 
-def corner_with(tmp_path, shift=None):
-    return chainlib.Corner(environ_with(tmp_path, shift))
+def corner_with(tmp_path, shift=None, lo_db=None):
+    return chainlib.Corner(environ_with(tmp_path, shift, lo_db), applies=("tank_shift", "lo_db"))
 
 
 def shift_farads(deck):
@@ -39,9 +41,11 @@ def shift_farads(deck):
 
 
 def transient_decks(corner):
+    loop_values = {"avail": "8.4e-3", "supply": 1.2, "threshold": 0.6, "scan_ns": 3106, "stop_ns": 3300}
     return [
         chainlib.chain_transient_deck(corner, 7, 8.4e-3, "chain_above", 300, 60),
         chainlib.rf_deck(corner, 7, -31.5),
+        chainlib.bench_deck(corner, "benches/loop.sp", loop_values, shifted=True),
     ]
 
 
@@ -67,6 +71,34 @@ def test_transients_without_shift_have_no_shift_element(tmp_path):
 def test_garbled_shift_fails(tmp_path):
     with pytest.raises(MeasureError):
         corner_with(tmp_path, "minus15%")
+
+
+@pytest.mark.parametrize("lo_db", ["-2", "2"])
+def test_lo_level_reaches_every_deck_that_drives_the_lo(tmp_path, lo_db):
+    corner = corner_with(tmp_path, lo_db=lo_db)
+    decks = [chainlib.chain_transient_deck(corner, 7, 8.4e-3, "chain_above", 300, 60),
+             chainlib.bench_deck(corner, "benches/mixer.sp", {"name": "mixer", "rf_peak": "1e-3"})]
+    for deck in decks:
+        assert re.findall(r"\blo_db=(\S+)", deck) == [lo_db]
+
+
+def test_lo_drive_is_set_once():
+    drives = [path.name for path in (chainlib.ROOT / "benches").glob("*.sp*")
+              if re.search(r"^vlop .*5\.79g", path.read_text(), re.MULTILINE)]
+    assert sorted(drives) == ["lo.spice", "trip.sp"]
+    assert "sin(0 0 5.79g" in (chainlib.ROOT / "benches/trip.sp").read_text()
+
+
+def test_a_condition_the_bench_does_not_apply_fails(tmp_path):
+    with pytest.raises(MeasureError, match="lo_db"):
+        chainlib.Corner(environ_with(tmp_path, lo_db="2"), applies=("tank_shift",))
+    with pytest.raises(MeasureError, match="tank_shift"):
+        chainlib.Corner(environ_with(tmp_path, shift="0.15"))
+
+
+def test_garbled_lo_level_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        corner_with(tmp_path, lo_db="+2dB")
 
 
 def test_missing_header_fails(tmp_path):
@@ -95,7 +127,7 @@ def test_fill_fails_on_a_value_the_deck_does_not_take():
 
 def test_chain_transient_deck_is_filled(tmp_path):
     deck = chainlib.chain_transient_deck(corner_with(tmp_path), 7, 8.4e-3, "chain_above", 300, 60)
-    assert ".param rf_ac=0 rf_avail=8.400000e-03 lo_on=1 code=7\n" in deck
+    assert ".param rf_ac=0 rf_avail=8.400000e-03 lo_on=1 lo_db=0 code=7\n" in deck
     assert "vdrst drsts 0 pulse({vdd} 0 60n 50p 50p 1 2)\n" in deck
     assert "tran 5p 300n 0 8p\n" in deck
     assert "wrdata chain_above.dat vif v(cmp)\n" in deck

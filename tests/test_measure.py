@@ -387,3 +387,42 @@ def test_dsb_noise_figure_bad_inputs_fail():
         measure.dsb_noise_figure_db(3.0, 3.0, 1e-9, 0.0, 290, 50)
     with pytest.raises(MeasureError):
         measure.dsb_noise_figure_db(3.0, 3.0, 1e-9, 10.0, 290, 50, folding=0.5)
+
+
+def single_pole(pole, stop=1e11):
+    f = np.logspace(3, math.log10(stop), 4000)
+    return f, 1 / np.sqrt(1 + (f / pole) ** 2)
+
+
+def test_noise_bandwidth_of_one_pole():
+    f, h = single_pole(40e6)
+    # pi/2 times the pole, over the response's power at the reference
+    expected = math.pi / 2 * 40e6 * (1 + (10e6 / 40e6) ** 2)
+    assert measure.noise_bandwidth(f, h, 10e6) == pytest.approx(expected, rel=5e-3)
+
+
+def test_noise_bandwidth_follows_the_pole_not_the_scale():
+    f, h = single_pole(20e6)
+    narrow = measure.noise_bandwidth(f, 3.6e3 * h, 10e6)
+    f, h = single_pole(40e6)
+    wide = measure.noise_bandwidth(f, h, 10e6)
+    assert wide / narrow == pytest.approx(2 * (1 + 1 / 16) / (1 + 1 / 4), rel=1e-2)
+
+
+def test_noise_bandwidth_fails_on_a_response_still_up_at_the_end():
+    f, h = single_pole(40e6, stop=1e8)
+    with pytest.raises(MeasureError, match="30 dB"):
+        measure.noise_bandwidth(f, h, 10e6)
+
+
+def test_noise_bandwidth_fails_on_bad_input():
+    f, h = single_pole(40e6)
+    with pytest.raises(MeasureError):
+        measure.noise_bandwidth(f[::-1], h[::-1], 10e6)
+    with pytest.raises(MeasureError):
+        measure.noise_bandwidth(f, h[:-1], 10e6)
+    with pytest.raises(MeasureError):
+        measure.noise_bandwidth(f, h, 1e12)
+    h[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.noise_bandwidth(f, h, 10e6)

@@ -60,17 +60,10 @@ def cells():
     return "".join(f".include {path}\n" for path in paths)
 
 
-def fixture(code):
-    lines = [f".param rf_ac=1 rf_avail=0 lo_on=0 code={code}",
-             chainlib.project_file("benches/fixture.spice"),
-             chainlib.project_file("benches/code_drive.spice"),
-             "vclk clk 0 0", "vdrst drst 0 0"]
-    return "\n".join(lines) + "\n"
-
-
-def deck(title, control, code=S11_CODE, seed=None):
-    return (f"* {title}\n{header(seed)}{cells()}{fixture(code)}"
-            f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+def deck(relative, title, values, seed=None):
+    """A deck file of tools/decks filled with `values`, on the models at tt and the extracted core."""
+    body = chainlib.fill(chainlib.project_file(relative), values).split("\n", 1)[1]
+    return f"* {title}\n{header(seed)}{cells()}{body}"
 
 
 # runs
@@ -157,12 +150,9 @@ def save(figure, name, caption):
 # gain per code and S11
 
 def gain_and_match():
-    control = []
-    for code in CODES:
-        control += [f"alterparam code={code}", "reset", "ac lin 121 4.5g 7.5g",
-                    "let gain = db(v(xfe.tp) - v(xfe.tn)) - db(0.5)", "let s11 = db(2 * v(rfin) - 1)",
-                    f"wrdata ac_{code}.dat gain s11"]
-    folder = simulate("gain_per_code", deck(f"tank gain and S11 per code at {CORNER}", "\n".join(control)))
+    values = {"first_code": CODES[0], "codes": " ".join(map(str, CODES))}
+    folder = simulate("gain_per_code", deck("tools/decks/gain_per_code.sp", f"tank gain and S11 per code at {CORNER}",
+                                            values))
     sweeps = {code: read_sweep(folder / f"ac_{code}.dat", ["gain", "s11"]) for code in CODES}
 
     figure, (axes,) = new_figure()
@@ -199,13 +189,9 @@ def gain_and_match():
 # balun balance over mismatch
 
 def balun_balance():
-    control = "\n".join([
-        "ac lin 33 5.0g 6.6g",
-        "let vp_re = real(v(xfe.outp))", "let vp_im = imag(v(xfe.outp))",
-        "let vn_re = real(v(xfe.outn))", "let vn_im = imag(v(xfe.outn))",
-        "wrdata balun.dat vp_re vp_im vn_re vn_im"])
-    decks = {"balun_nominal": deck(f"balun balance at {CORNER}, no mismatch", control)}
-    decks |= {f"balun_seed{seed}": deck(f"balun balance at {CORNER}, mismatch seed {seed}", control, seed=seed)
+    relative, values = "tools/decks/balun_sweep.sp", {"code": S11_CODE}
+    decks = {"balun_nominal": deck(relative, f"balun balance at {CORNER}, no mismatch", values)}
+    decks |= {f"balun_seed{seed}": deck(relative, f"balun balance at {CORNER}, mismatch seed {seed}", values, seed)
               for seed in SEEDS}
     curves = {}
     for name, folder in simulate_all(decks).items():
@@ -252,12 +238,7 @@ def balun_balance():
 # noise figure
 
 def noise_figure():
-    control = "\n".join([
-        "noise v(xfe.outp, xfe.outn) vrf lin 33 5.0g 6.6g", "setplot noise1",
-        "wrdata lna.dat inoise_spectrum",
-        "noise v(xfe.tp, xfe.tn) vrf lin 33 5.0g 6.6g", "setplot noise3",
-        "wrdata tank.dat inoise_spectrum"])
-    folder = simulate("noise", deck(f"noise figure at {CORNER}", control))
+    folder = simulate("noise", deck("tools/decks/noise_sweep.sp", f"noise figure at {CORNER}", {"code": S11_CODE}))
     kelvin = TEMP + 273.15
     curves = {}
     for name in ("lna", "tank"):
