@@ -392,3 +392,35 @@ def dsb_noise_figure_db(tank_db, switch_db, post_noise, emf_gain, reference, res
     tank, switch = 10 ** (tank_db / 10), 10 ** (switch_db / 10)
     source_at_if = 2.0 * 4.0 * 1.380649e-23 * reference * resistance * emf_gain**2
     return 10.0 * math.log10(tank + folding * max(switch - tank, 0.0) + post_noise**2 / source_at_if)
+
+
+def loop_margins(frequency, ratio):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of a loop's return ratio, which is
+    positive at the lowest frequency where the feedback is negative."""
+    f = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    if f.size != ratio.size or f.size < 3:
+        raise MeasureError("frequency and return ratio vectors are short or of unequal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(ratio))) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies not rising, or values that are not finite")
+    magnitude = np.abs(ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    if magnitude[0] <= 1:
+        raise MeasureError(f"return ratio {magnitude[0]:.3g} at {f[0]:g} Hz, no loop gain")
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"return ratio at {phase[0]:.0f} deg at {f[0]:g} Hz, so the feedback is positive")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError(f"no unity-gain crossing up to {f[-1]:g} Hz")
+    i = below[0] - 1
+    share = math.log(magnitude[i]) / math.log(magnitude[i] / magnitude[i + 1])
+    log_unity = math.log(f[i]) + share * math.log(f[i + 1] / f[i])
+    unity = math.exp(log_unity)
+    phase_at = phase[i] + share * (phase[i + 1] - phase[i])
+    return unity, 180.0 + phase_at
+
+
+def settling_error(t, v, at, stop, window):
+    """Mean of `v` over `window` seconds up to `at`, less its mean over the run's last `window`
+    up to `stop`, its final value."""
+    return mean_over(t, v, at - window, at) - mean_over(t, v, stop - window, stop)

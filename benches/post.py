@@ -96,6 +96,14 @@ def headroom():
     print(f"headroom_mv = {value * 1e3:.2f}")
 
 
+def cm_startup():
+    t, (common,) = measure.read_wrdata(run_folder() / "startup.dat", 1)
+    # 2 us after the ramp against the last 20 ns of the run, both over whole LO periods and more
+    error = measure.settling_error(t, common, 3.0e-6, 3.2e-6, 20e-9)
+    print(f"final_cm_v = {measure.mean_over(t, common, 3.18e-6, 3.2e-6):.4f}")
+    print(f"startup_error_mv = {abs(error) * 1e3:.3f}")
+
+
 def main(argv):
     figures = {
         "s11": s11,
@@ -103,6 +111,7 @@ def main(argv):
         "stability": stability,
         "power": power,
         "headroom": headroom,
+        "cm_startup": cm_startup,
     }
     if len(argv) != 2 or argv[1] not in figures:
         print(f"usage: post.py {'|'.join(figures)}", file=sys.stderr)

@@ -387,3 +387,77 @@ def test_dsb_noise_figure_bad_inputs_fail():
         measure.dsb_noise_figure_db(3.0, 3.0, 1e-9, 0.0, 290, 50)
     with pytest.raises(MeasureError):
         measure.dsb_noise_figure_db(3.0, 3.0, 1e-9, 10.0, 290, 50, folding=0.5)
+
+
+# loop margins
+
+def two_pole_ratio(f, gain, first, second):
+    s = 1j * f
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_loop_margins_of_a_two_pole_loop():
+    f = np.logspace(3, 9, 241)
+    # 300 at DC, poles at 20 kHz and 40 MHz: unity near 6 MHz with 81.5 deg of margin
+    unity, margin = measure.loop_margins(f, two_pole_ratio(f, 300, 20e3, 40e6))
+    assert unity == pytest.approx(5.93e6, rel=0.02)
+    assert margin == pytest.approx(81.5, abs=0.5)
+
+
+def test_loop_margins_follow_the_gain():
+    f = np.logspace(3, 9, 241)
+    low, _ = measure.loop_margins(f, two_pole_ratio(f, 150, 20e3, 40e6))
+    high, _ = measure.loop_margins(f, two_pole_ratio(f, 300, 20e3, 40e6))
+    assert high / low == pytest.approx(2, rel=0.05)
+
+
+def test_loop_margins_of_a_small_margin():
+    f = np.logspace(3, 9, 241)
+    # poles close together: unity at 30 MHz, near the second pole, about 53 deg
+    unity, margin = measure.loop_margins(f, two_pole_ratio(f, 1500, 20e3, 40e6))
+    assert margin == pytest.approx(180 - 90 - math.degrees(math.atan(unity / 40e6)), abs=0.5)
+    assert margin < 60
+
+
+def test_loop_margins_refuse_positive_feedback():
+    f = np.logspace(3, 9, 241)
+    with pytest.raises(MeasureError):
+        measure.loop_margins(f, -two_pole_ratio(f, 300, 20e3, 40e6))
+
+
+def test_loop_margins_refuse_no_crossing_or_no_gain():
+    f = np.logspace(3, 6, 61)
+    with pytest.raises(MeasureError):
+        measure.loop_margins(f, two_pole_ratio(f, 300, 20e3, 40e6))
+    with pytest.raises(MeasureError):
+        measure.loop_margins(f, two_pole_ratio(f, 0.5, 20e3, 40e6))
+
+
+def test_loop_margins_refuse_garbled_vectors():
+    f = np.logspace(3, 9, 241)
+    ratio = two_pole_ratio(f, 300, 20e3, 40e6)
+    with pytest.raises(MeasureError):
+        measure.loop_margins(f[:-1], ratio)
+    with pytest.raises(MeasureError):
+        measure.loop_margins(f[::-1], ratio)
+    ratio[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.loop_margins(f, ratio)
+
+
+# settling
+
+def test_settling_error_of_an_exponential():
+    t = uneven_time(3.5e-6, 40000)
+    # 25 mV short of 0.9 V at 1 us, settling with 1 us, and ripple of whole periods in the windows
+    v = 0.9 - 0.025 * np.exp(-(t - 1e-6) / 1e-6) + 2e-3 * np.sin(2 * np.pi * 100e6 * t)
+    error = measure.settling_error(t, v, 3e-6, 3.5e-6, 20e-9)
+    expected = -0.025 * (math.exp(-1.99) - math.exp(-2.49))
+    assert error == pytest.approx(expected, rel=0.02)
+    assert measure.settling_error(t, 2 * v, 3e-6, 3.5e-6, 20e-9) == pytest.approx(2 * expected, rel=0.02)
+
+
+def test_settling_error_outside_the_run_fails():
+    t = uneven_time(2.5e-6, 1000)
+    with pytest.raises(MeasureError):
+        measure.settling_error(t, np.zeros_like(t), 3e-6, 3.5e-6, 20e-9)

@@ -74,14 +74,14 @@ C {lab_pin.sym} 1980 300 0 0 {name=l34 lab=LGN}
 C {lab_pin.sym} 2020 330 0 0 {name=l35 lab=QSN}
 C {lab_pin.sym} 2020 300 0 0 {name=l36 lab=VSS}
 T {quad, vdsat 0.2 V at the LO peak} 2040 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C3 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C3 model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l37 lab=LOP}
 C {lab_pin.sym} 0 630 0 0 {name=l38 lab=LGP}
-T {17 fF against the gates, 0.2 V of LO} 40 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C4 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
+T {series half of the LO divider, 95 fF} 40 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C4 model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l39 lab=LON}
 C {lab_pin.sym} 400 630 0 0 {name=l40 lab=LGN}
-T {17 fF against the gates, 0.2 V of LO} 440 645 0 0 0.2 0.2 {}
+T {series half of the LO divider, 95 fF} 440 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R5 w=0.5u l=18.96u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l41 lab=LB}
 C {lab_pin.sym} 800 630 0 0 {name=l42 lab=LGP}
@@ -106,18 +106,18 @@ C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=C6 model=cap_cmim w=6u l=6u m=1 spi
 C {lab_pin.sym} 400 870 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 400 930 0 0 {name=l52 lab=IFN}
 T {55 fF, pole near 55 MHz with the 1 pF load} 440 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M7 l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M7 l=0.13u w=26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 780 900 0 0 {name=l54 lab=BG}
 C {lab_pin.sym} 820 930 0 0 {name=l55 lab=QSP}
 C {lab_pin.sym} 820 900 0 0 {name=l56 lab=VDD}
-T {bleed, 0.59 mA at tt, small drain on QSP} 840 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M8 l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bleed, 0.6 mA, short for little drain capacitance on the quad sources, BG 0.55 V at tt} 840 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M8 l=0.13u w=26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1180 900 0 0 {name=l58 lab=BG}
 C {lab_pin.sym} 1220 930 0 0 {name=l59 lab=QSN}
 C {lab_pin.sym} 1220 900 0 0 {name=l60 lab=VDD}
-T {bleed, 0.59 mA at tt, small drain on QSN} 1240 945 0 0 0.2 0.2 {}
+T {bleed, 0.6 mA, short for little drain capacitance on the quad sources, BG 0.55 V at tt} 1240 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M14 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l61 lab=IBGM}
 C {lab_pin.sym} 1580 900 0 0 {name=l62 lab=IBGM}
@@ -128,85 +128,79 @@ C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R9 w=0.5u l=3u model=rppd body=VSS spi
 C {lab_pin.sym} 2000 870 0 0 {name=l65 lab=GRS}
 C {lab_pin.sym} 2000 930 0 0 {name=l66 lab=VSS}
 T {unit, 84 mV at 50 uA} 2040 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M10 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l67 lab=PC}
-C {lab_pin.sym} -20 1200 0 0 {name=l68 lab=IBGM}
-C {lab_pin.sym} 20 1230 0 0 {name=l69 lab=PRS}
-C {lab_pin.sym} 20 1200 0 0 {name=l70 lab=VSS}
-T {half unit, 25 uA for LB} 40 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R12 w=0.5u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1170 0 0 {name=l71 lab=PRS}
-C {lab_pin.sym} 400 1230 0 0 {name=l72 lab=VSS}
-T {two units of R9} 440 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M11 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 780 1200 0 0 {name=l74 lab=PC}
-C {lab_pin.sym} 820 1230 0 0 {name=l75 lab=PC}
-C {lab_pin.sym} 820 1200 0 0 {name=l76 lab=VDD}
-T {wide for low VSD at ss_cold} 840 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M13 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 1180 1200 0 0 {name=l78 lab=PC}
-C {lab_pin.sym} 1220 1230 0 0 {name=l79 lab=LB}
-C {lab_pin.sym} 1220 1200 0 0 {name=l80 lab=VDD}
-T {25 uA into LB} 1240 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=R13 w=0.5u l=14.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1170 0 0 {name=l81 lab=LB}
-C {lab_pin.sym} 1600 1230 0 0 {name=l82 lab=LD}
-T {LB 0.19 V above IBGM, VDS shared by M1 and quad} 1640 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M15 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=l83 lab=LD}
-C {lab_pin.sym} 1980 1200 0 0 {name=l84 lab=LD}
-C {lab_pin.sym} 2020 1230 0 0 {name=l85 lab=LRS}
-C {lab_pin.sym} 2020 1200 0 0 {name=l86 lab=VSS}
-T {half unit, tracks M1} 2040 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=R10 w=0.5u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1470 0 0 {name=l87 lab=LRS}
-C {lab_pin.sym} 0 1530 0 0 {name=l88 lab=VSS}
-T {two units of R9} 40 1545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M16 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l89 lab=IBBL}
 C {lab_pin.sym} 380 1500 0 0 {name=l90 lab=IBBL}
 C {lab_pin.sym} 420 1530 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 420 1500 0 0 {name=l92 lab=VSS}
-T {IBBL diode} 440 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M19 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 0 {name=l93 lab=BG}
-C {lab_pin.sym} 780 1500 0 0 {name=l94 lab=IBBL}
-C {lab_pin.sym} 820 1530 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 820 1500 0 0 {name=l96 lab=VSS}
-T {copy of M16, 50 uA out of BG} 840 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=R11 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1470 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 1200 1530 0 0 {name=l98 lab=VZ}
-T {19k supply sense} 1240 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M17 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 0 {name=l99 lab=VZ}
-C {lab_pin.sym} 1580 1500 0 0 {name=l100 lab=VZ}
-C {lab_pin.sym} 1620 1530 0 0 {name=l101 lab=VSS}
-C {lab_pin.sym} 1620 1500 0 0 {name=l102 lab=VSS}
-T {near zero-TC density, 0.85 V} 1640 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=M18 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1470 0 0 {name=l103 lab=SP}
-C {lab_pin.sym} 1980 1500 0 0 {name=l104 lab=VZ}
-C {lab_pin.sym} 2020 1530 0 0 {name=l105 lab=VSS}
-C {lab_pin.sym} 2020 1500 0 0 {name=l106 lab=VSS}
-T {copy of M17} 2040 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M21 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} -20 1800 0 0 {name=l108 lab=SP}
-C {lab_pin.sym} 20 1830 0 0 {name=l109 lab=SP}
-C {lab_pin.sym} 20 1800 0 0 {name=l110 lab=VDD}
-T {wide, keeps M18 saturated} 40 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=M22 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 0 {name=l111 lab=VDD}
-C {lab_pin.sym} 380 1800 0 0 {name=l112 lab=SP}
-C {lab_pin.sym} 420 1830 0 0 {name=l113 lab=BG}
-C {lab_pin.sym} 420 1800 0 0 {name=l114 lab=VDD}
-T {5/6 of the sense current into BG, so the quad's 124 uA at ff_cold leaves it 50 mV} 440 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=M20 l=0.25u w=2.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1770 0 0 {name=l115 lab=VDD}
-C {lab_pin.sym} 780 1800 0 0 {name=l116 lab=BG}
-C {lab_pin.sym} 820 1830 0 0 {name=l117 lab=BG}
-C {lab_pin.sym} 820 1800 0 0 {name=l118 lab=VDD}
-T {1/15 of M7} 840 1845 0 0 0.2 0.2 {}
+T {IBBL diode, reference of the loop's tail} 440 1545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C7 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l271 lab=LGP}
+C {lab_pin.sym} 0 2130 0 0 {name=l272 lab=VSS}
+T {shunt half of the LO divider, 150 fF, 0.2 V of LO at the gates} 40 2145 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2100 0 0 {name=C8 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 2070 0 0 {name=l273 lab=LGN}
+C {lab_pin.sym} 400 2130 0 0 {name=l274 lab=VSS}
+T {shunt half of the LO divider, 150 fF, 0.2 V of LO at the gates} 440 2145 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=R14 w=0.5u l=236u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2070 0 0 {name=l275 lab=IFP}
+C {lab_pin.sym} 800 2130 0 0 {name=l276 lab=CM}
+T {120k IF common-mode sense} 840 2145 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 2100 0 0 {name=R15 w=0.5u l=236u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2070 0 0 {name=l277 lab=IFN}
+C {lab_pin.sym} 1200 2130 0 0 {name=l278 lab=CM}
+T {120k IF common-mode sense} 1240 2145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=M23 l=3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2070 0 0 {name=l279 lab=PD}
+C {lab_pin.sym} 1580 2100 0 0 {name=l280 lab=CM}
+C {lab_pin.sym} 1620 2130 0 0 {name=l281 lab=TS}
+C {lab_pin.sym} 1620 2100 0 0 {name=l282 lab=VSS}
+T {loop input on the diode side, strong inversion keeps BG above TS} 1640 2145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=M24 l=3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 0 {name=l283 lab=BG}
+C {lab_pin.sym} 1980 2100 0 0 {name=l284 lab=VSET}
+C {lab_pin.sym} 2020 2130 0 0 {name=l285 lab=TS}
+C {lab_pin.sym} 2020 2100 0 0 {name=l286 lab=VSS}
+T {copy of M23, set point input} 2040 2145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M25 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l287 lab=VDD}
+C {lab_pin.sym} -20 2400 0 0 {name=l288 lab=PD}
+C {lab_pin.sym} 20 2430 0 0 {name=l289 lab=PD}
+C {lab_pin.sym} 20 2400 0 0 {name=l290 lab=VDD}
+T {mirror diode, VSG near the bleed's, little systematic offset} 40 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=M26 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l291 lab=VDD}
+C {lab_pin.sym} 380 2400 0 0 {name=l292 lab=PD}
+C {lab_pin.sym} 420 2430 0 0 {name=l293 lab=BG}
+C {lab_pin.sym} 420 2400 0 0 {name=l294 lab=VDD}
+T {copy of M25, drives BG} 440 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=M27 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 0 {name=l295 lab=TS}
+C {lab_pin.sym} 780 2400 0 0 {name=l296 lab=IBBL}
+C {lab_pin.sym} 820 2430 0 0 {name=l297 lab=VSS}
+C {lab_pin.sym} 820 2400 0 0 {name=l298 lab=VSS}
+T {loop tail, 5 uA from M16, sets gm for 7 MHz unity gain} 840 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=C9 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 0 {name=l299 lab=VDD}
+C {lab_pin.sym} 1200 2430 0 0 {name=l300 lab=BG}
+T {3.8 pF dominant pole, 70 deg margin against the IF pole} 1240 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=R16 w=0.5u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2370 0 0 {name=l301 lab=VDD}
+C {lab_pin.sym} 1600 2430 0 0 {name=l302 lab=VSET}
+T {16.4k, load drop 0.84 of VDD - LB} 1640 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=R17 w=0.5u l=5.85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2370 0 0 {name=l303 lab=VSET}
+C {lab_pin.sym} 2000 2430 0 0 {name=l304 lab=LB}
+T {3.1k, VSET 60 mV over LB at tt} 2040 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=M28 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l305 lab=LB}
+C {lab_pin.sym} -20 2700 0 0 {name=l306 lab=LB}
+C {lab_pin.sym} 20 2730 0 0 {name=l307 lab=LF}
+C {lab_pin.sym} 20 2700 0 0 {name=l308 lab=VSS}
+T {upper VGS of the string foot, LB 0.81 V at 20 uA} 40 2745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=M29 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 0 {name=l309 lab=LF}
+C {lab_pin.sym} 380 2700 0 0 {name=l310 lab=LF}
+C {lab_pin.sym} 420 2730 0 0 {name=l311 lab=VSS}
+C {lab_pin.sym} 420 2700 0 0 {name=l312 lab=VSS}
+T {lower VGS of the string foot} 440 2745 0 0 0.2 0.2 {}

@@ -1,0 +1,31 @@
+* cm_startup: IF common mode 2 us after the supply and the bias current rise from 0 in 1 us, LO running
+vdd vdd 0 pwl(0 0 1u {vdd})
+xmix rfp rfn lop lon ifp ifn ib_gm ib_bl vdd 0 mixer
+xdet ifp ifn 0 ith ib_det det ref vdd 0 env_detector
+xbias ibias ib_lna ib_cg ib_lna ib_cas ib_gm ib_bl ib_det vdd 0 bias
+rlna ib_lna 0 10k
+iibias vdd ibias pwl(0 0 1u 50u)
+iith vdd ith pwl(0 0 1u 10u)
+cifp ifp 0 1p
+cifn ifn 0 1p
+
+* tank nodes held at the supply through 50 ohm, as the coils hold them
+rrfp vdd rfp 50
+rrfn vdd rfn 50
+
+* LO, 0.3 V peak available a side, running from the start
+vlop lops 0 dc 0 sin(0 0.6 5.79g 0 0 0)
+rlop lops lop 50
+vlon lons 0 dc 0 sin(0 -0.6 5.79g 0 0 0)
+rlon lons lon 50
+
+.control
+set num_threads=1
+* gear at 20 ps: the LO only has to switch the quad here, and a 3.2 us run at the mixer bench's steps takes an hour
+option method=gear reltol=1e-4
+save ifp ifn
+tran 20p 3.2u 0 20p uic
+let cm = (v(ifp) + v(ifn)) / 2
+wrdata startup.dat cm
+.endc
+.end
