@@ -101,3 +101,11 @@ The first estimate of the mixer's noise summed the IF noise of every mixer devic
 ## CI over 30 minutes with the noise bench
 
 The CI run of commit dd1769b, the first with the mixer in the noise bench, was green but took 1853 s. The loop bench sets the wall time: signoff starts it after the benches whose rows come before its row in the limits file, and its transient started 309 s after signoff began the rivtoll rows, after the power run (252 s) and the twelve trim runs had taken their places. The transient then took 1338 s, where the same deck took 1037 s in a scratch run alone on the idle machine, and the planted faults took 187 s after it. Scratch runs showed why the shared machine costs so much: a 60 ns piece of the loop deck took 18.3 s with seven copies of itself beside it, but 23.7 s beside seven of the chain's transients. Two changes that move no figure brought it back. The power run now averages over 100 to 200 ns in place of 100 to 600 ns, which changed the mean of the current that the same run wrote by 0.003%. The detector's trip search starts at the pair of levels that bracketed the trip at every corner (it used to start one level higher and always needed a third run), so every model build has one transient less and gives the same trip. In the CI run of commit 43d2c7f the loop's transient started 227 s after signoff began the rivtoll rows and took 1185 s, the faults took 154 s, CI took 1584 s, and every figure was as before.
+
+## Mixer loop with a wide bleed
+
+The first cut of the IF common-mode loop drove bleed devices of 80 um / 0.25 um, so that BG sat at 0.61 V at tt and the loop amplifier's output device stayed saturated. Its loop was sound (return ratio 143, 71 degrees at 7.1 MHz, 1.2 V), but the mixer's gain fell from 9.73 to 7.54 dB. The bleed's drain capacitance on the quad sources takes RF current from the quad, and the loop's load drop of 0.29 V left the quad 80 uA a side against 103 uA before. With 80 um / 0.5 um the gain was 7.71 dB, with 40 um / 0.25 um 9.08 dB and with 20.8 um / 0.13 um 9.57 dB, so the capacitance dominates. A smaller bleed lowers BG, and the amplifier's output device leaves saturation once BG falls under VSET less the pair's threshold: with 20.8 um the return ratio was 18 at 1.08 V and the IF common mode 39 mV under VSET. The bleed is now 26 um / 0.13 um and the string puts 0.84 of VDD - LB across the loads, which gives 9.50 dB, a return ratio of 25, 77 and 216 at 1.08, 1.2 and 1.32 V, with the IF common mode 22, 6 and 3 mV under VSET. The PMOS mirror of the loop amplifier was first 1 um / 2 um, whose VSG at 2.5 uA is 0.69 V against the 80 um bleed's 0.59 V, and the IF common mode sat 17 mV over VSET at tt. At 1 um / 1 um (0.58 V) the error was 1 mV with that bleed. These were scratch runs of the mixer deck (mixer, detector, comparator and bias on the schematic, tt, 1 mV a side at the tank nodes) and of an operating point with the loop broken as in the cm_loop bench, on the tree of commit a03f70d with the mixer changed.
+
+## Mixer quad headroom read while the loop settles
+
+On commit bbc0107 the headroom bench at tt (`signoff sim signoff/rivtoll.toml headroom --corner tt`, extracted core) gives 80.66 mV, set by the quad device M5 at 33 ns. The deck starts from an operating point with the LO still, and the LO pulls the IF common mode down by about 100 mV when it starts. In the scratch runs of the mixer deck the loop brought it back within about 100 ns. M3 and M6, whose minima fall later in the window, keep 125 mV. The row still holds at tt, but at the corners the first nanoseconds of the window may decide it, not the steady state with the LO running.
