@@ -15,10 +15,14 @@ C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RL1 w=10u l=2.6u model=rppd body=VSS spi
 C {lab_pin.sym} 0 -730 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 lab=OUTN}
 T {75 ohm load} 20 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -700 0 0 {name=RL2 w=10u l=2.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 300 -700 0 0 {name=CP model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -730 0 0 {name=l53 lab=OUTN}
+C {lab_pin.sym} 300 -670 0 0 {name=l54 lab=VSS}
+T {31 fF, phase trim of the drawn core} 320 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -700 0 0 {name=RL2 w=10.01u l=2.545u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -730 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 600 -670 0 0 {name=l4 lab=OUTP}
-T {75 ohm load, match RL1} 620 -660 0 0 0.2 0.2 {}
+T {75 ohm load, 2% under RL1 to centre the drawn balance} 620 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M3 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l5 lab=OUTN}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=G3}
@@ -91,10 +95,10 @@ C {sg13g2_pr/rppd.sym} 300 550 0 0 {name=RB4 w=0.5u l=19.2u model=rppd body=VSS 
 C {lab_pin.sym} 300 520 0 0 {name=l45 lab=VCG}
 C {lab_pin.sym} 300 580 0 0 {name=l46 lab=G4}
 T {10k} 320 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=RS2 w=20u l=2.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=RS2 w=20u l=2.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -130 0 0 {name=l47 lab=SM2}
 C {lab_pin.sym} 1200 -70 0 0 {name=l48 lab=VSS}
-T {copy of RS in lna_input} 1220 -60 0 0 0.2 0.2 {}
+T {RS in lna_input plus 10%, moves the drawn balance from the passive to the process corner} 1220 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=CS2 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -130 0 0 {name=l49 lab=SM2}
 C {lab_pin.sym} 1500 -70 0 0 {name=l50 lab=VSS}
