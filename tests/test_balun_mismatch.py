@@ -58,3 +58,26 @@ def test_garbled_or_missing_output_fails():
         study.signed_imbalance("vp_re = 0\nvp_im = 0\nvn_re = 1\nvn_im = 0\n")
     with pytest.raises(MeasureError):
         study.spice_number("12q")
+
+
+def test_offsets_deck_filled_for_the_corner():
+    text = study.deck(study.OFFSETS_DECK, "ss_hot", netlist=NETLIST)
+    assert text.startswith("* balun offsets:")
+    assert "mos_ss\n" in text and "res_wcs\n" in text and "cap_wcs\n" in text
+    assert ".temp 125" in text and ".param vdd=1.08" in text
+    assert "XRBX VDD X VSS rppd" in text
+    assert "ac lin 1 5.8g 5.8g" in text and 'echo "vn_im = $&vn_im"' in text
+    assert "{" not in text.replace("{vdd}", "")
+
+
+def test_spread_deck_takes_the_mismatch_libraries():
+    text = study.deck(study.SPREAD_DECK, "tt", count=2, copies="v0 a0 0 1", prints='echo "r0 = 1"')
+    assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text
+    assert "v0 a0 0 1" in text and 'echo "r0 = 1"' in text
+
+
+def test_deck_placeholders_must_match():
+    with pytest.raises(MeasureError):
+        study.deck(study.OFFSETS_DECK, "tt")
+    with pytest.raises(MeasureError):
+        study.deck(study.OFFSETS_DECK, "tt", netlist=NETLIST, code=8)

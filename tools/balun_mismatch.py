@@ -40,6 +40,8 @@ RES_PAIRS = [(("lna_input", "XRS"), ("balun", "XRS2")), (("balun", "XRBX"), ("ba
 LENGTH_STEP = 2e-9
 RES_STEP = 0.01
 RES_SAMPLES = 500
+OFFSETS_DECK = "benches/balun_offsets.sp"
+SPREAD_DECK = "benches/rppd_spread.sp"
 
 
 def kit_parameter(name):
@@ -110,21 +112,20 @@ def lengthened(line, step):
     return [re.sub(r"\bl=\S+", f"l={value + step:.6g}", line)]
 
 
-def header(corner, mismatch=False):
+def deck(relative, corner, **values):
+    """A deck of benches/ filled for this corner."""
     process, passive, vdd, temp = CORNERS[corner]
-    tail = "_mismatch" if mismatch else ""
-    libs = [f"cornerMOSlv.lib mos_{process}{tail}", f"cornerRES.lib res_{passive}{tail}", f"cornerCAP.lib cap_{passive}"]
-    lines = [f"* balun mismatch study at {corner}"]
-    lines += [f".lib {KIT}/models/{lib}" for lib in libs]
-    lines += [".option reltol=1e-4", f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"
+    values.update(corner=corner, kit=KIT, process=process, passive=passive, supply=vdd, temp=temp)
+    return chainlib.fill(chainlib.project_file(relative), values)
 
 
 def simulate(deck):
     with tempfile.TemporaryDirectory() as folder:
         chainlib.write_spiceinit(folder)
         Path(folder, "run.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        # the fixture's own includes name $ROOT, which ngspice reads from its environment
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "ROOT": str(ROOT)})
     bad = [line for line in (done.stdout + done.stderr).splitlines() if line.lower().startswith(("error", "fatal"))]
     if bad:
         raise measure.MeasureError(f"ngspice: {bad[0]}")
@@ -141,30 +142,17 @@ def signed_imbalance(text):
 
 
 def imbalance(corner, netlist):
-    deck = header(corner) + netlist
-    deck += "\n".join([
-        ".param rf_ac=1 rf_avail=0 lo_on=0 code=8",
-        chainlib.project_file("benches/fixture.spice"),
-        chainlib.project_file("benches/code_drive.spice"),
-        "vclk clk 0 0", "vdrst drst 0 0",
-        ".control", "set num_threads=1", "ac lin 1 5.8g 5.8g",
-        "let vp_re = real(v(xfe.outp))", "let vp_im = imag(v(xfe.outp))",
-        "let vn_re = real(v(xfe.outn))", "let vn_im = imag(v(xfe.outn))",
-        'echo "vp_re = $&vp_re"', 'echo "vp_im = $&vp_im"', 'echo "vn_re = $&vn_re"', 'echo "vn_im = $&vn_im"',
-        ".endc", ".end", ""])
-    return signed_imbalance(simulate(deck))
+    return signed_imbalance(simulate(deck(OFFSETS_DECK, corner, netlist=netlist)))
 
 
 def resistor_sigma(corner, line):
     """Relative sigma of one rppd from the kit's mismatch library, over copies of it."""
     fields = line.split()
     size = " ".join(field for field in fields[4:] if field.split("=")[0] in ("w", "l", "b"))
-    deck = header(corner, mismatch=True)
-    deck += "".join(f"v{i} a{i} 0 1\nx{i} a{i} 0 0 {fields[4]} {size}\n" for i in range(RES_SAMPLES))
-    deck += ".control\nset num_threads=1\nop\n"
-    deck += "".join(f'let r{i} = -1/i(v{i})\necho "r{i} = $&r{i}"\n' for i in range(RES_SAMPLES))
-    deck += ".endc\n.end\n"
-    values = [float(x) for x in re.findall(r"^r\d+ = (\S+)", simulate(deck), re.M)]
+    copies = "\n".join(f"v{i} a{i} 0 1\nx{i} a{i} 0 0 {fields[4]} {size}" for i in range(RES_SAMPLES))
+    prints = "\n".join(f'let r{i} = -1/i(v{i})\necho "r{i} = $&r{i}"' for i in range(RES_SAMPLES))
+    text = simulate(deck(SPREAD_DECK, corner, count=RES_SAMPLES, copies=copies, prints=prints))
+    values = [float(x) for x in re.findall(r"^r\d+ = (\S+)", text, re.M)]
     if len(values) != RES_SAMPLES:
         raise measure.MeasureError(f"{len(values)} of {RES_SAMPLES} resistor samples ran")
     mean = sum(values) / len(values)
