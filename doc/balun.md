@@ -6,7 +6,40 @@ So the nominal balance rests on gm3 against gm4, and those follow the bias curre
 
     I3 = I1 - I(RBX)        I4 = I2 - I(RBY)
 
-RBY is 3% stronger than RBX so that M3 and M4 carry the same current (1.12 and 1.13 mA at tt) with M2 running slightly above M1.
+RBY is 3% stronger than RBX. On the schematic alone that made M3 and M4 carry the same current (1.12 and 1.13 mA at tt) with M2 running slightly above M1. The drawn core needs M2 a little lower, so RS2 is now 10% longer than RS (see below), and at tt the DC drop is 84 mV on RL1 and 76 mV on RL2 (operating point of the balun deck on the extracted core of commit 95ed140).
+
+## Balance of the drawn core
+
+The extracted core carries wiring that the schematic does not have. Before the trims below, the balun deck on the extracted core gave 5.3 to 8.8 deg and 0.06 to 0.54 dB over the four corners and the six crossings of the ranges (the two commands below, on commit a03f70d). Scratch runs of the same decks with groups of extracted capacitors removed showed where it comes from. The coupling of X to OUTN (11.6 fF, inside M3) and of Y to OUTP (11.8 fF, inside M4) is equal in the drawing but not in effect, because X and Y do not swing alike, and it accounts for about 0.16 dB at tt. The wiring of G3 and G4 adds 1.4 deg and that of the outputs 1.0 deg at tt. Equal wiring on X and Y alone would not have been enough: with every extracted wire removed the extracted devices still gave 5.2 deg at ff_hot_lv_wcs and a spread of 0.33 dB over the corners, because the kit's RF model of the one-finger instances differs from the schematic's devices.
+
+We therefore trim the balun for the drawing. Three changes in the schematic are drawn in the core as well:
+
+| Device | Change | What it does |
+|---|---|---|
+| CP | new cap_cmim, 4.5 by 4.5 um (31 fF), OUTN to VSS, bottom plate on VSS | delays OUTN, which takes the phase error from 6 to 9 deg down to 0.4 to 4.8 deg |
+| RS2 | 2.75 um long, 10% over RS | lowers M2's current, which pulls the imbalance down more with slow transistors than with fast ones |
+| RL2 | 10.01 um wide and 2.545 um long, about 2% under RL1 | centres the imbalance over the corners |
+
+CP also raises the imbalance by about 0.09 dB for every 10 fF. We first took that back with a 10% longer RBX, but the bleed currents follow the sheet resistance of rppd, so that trim was about 0.2 dB stronger at the bcs passive corners than at wcs and ss_hot stayed at 0.21 dB. RS2 moves the imbalance by nearly the same amount at both passive corners, and what is left over the ten corners is a spread of about 0.29 dB between slow and fast transistors. RL2 centres it. A 5 nm step of its length moves every corner by about 0.03 dB, so the last step was taken on its width (10.01 um).
+
+The schematic alone is no longer balanced, because it has no wiring for the trims to cancel (-0.29 dB and 0.4 deg at ss_hot). Balance is judged on the extracted core.
+
+Runs on commit 95ed140, extracted core: `signoff sim signoff/rivtoll.toml balun --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3` and `signoff sim benches/crossings.toml balun --corner ss_cold_hv,ff_hot_lv,ff_cold_wcs,ff_hot_lv_wcs,ss_hot_bcs,ss_cold_bcs --samples 0 -j 3`. The figures are signed: OUTP over OUTN, and the phase of OUTP against -OUTN (positive where OUTP leads). The bench prints their magnitudes.
+
+| Corner | Imbalance | Phase error |
+|---|---|---|
+| tt | -0.010 dB | -2.33 deg |
+| ss_hot | +0.148 dB | -3.40 deg |
+| ss_cold | +0.126 dB | -1.06 deg |
+| ff_cold | -0.088 dB | -2.01 deg |
+| ss_cold_hv | +0.101 dB | -0.41 deg |
+| ff_hot_lv | -0.142 dB | -4.80 deg |
+| ff_cold_wcs | -0.028 dB | -1.13 deg |
+| ff_hot_lv_wcs | -0.076 dB | -3.91 deg |
+| ss_hot_bcs | +0.125 dB | -4.34 deg |
+| ss_cold_bcs | +0.117 dB | -1.81 deg |
+
+Every corner is within 5 deg and 0.15 dB, but with little margin at ss_hot (0.148 dB) and ff_hot_lv (0.142 dB and 4.80 deg). A change to the drawing that moves either output by 1 fF must be checked at these two first.
 
 ## What sets the balance over mismatch
 
@@ -39,6 +72,21 @@ Run: `python3 tools/balun_mismatch.py --corner tt` on the schematics of commit 9
 
 The same run on the first cut (commit 2900664, no RS) gave 0.148 dB for the VTH of M1 and M2 and 0.324 dB for their length, 0.359 dB in all. The root sum at the other corners is 0.150 dB (ss_hot), 0.198 dB (ss_cold) and 0.210 dB (ff_cold).
 
+## Mismatch on both netlists
+
+The extracted core holds M1 and M2 as 48 one-finger instances, and the kit draws its 2 nm gate-length offset once for every instance whatever its area. On the extracted netlist that term, the largest of the table above, therefore averages over 48 draws, while the schematic draws it once for the whole device. The two netlists give different spreads for the same silicon, so we record both. The corners are ss_hot and ff_hot_lv, the crossing with the largest phase error of the extracted runs.
+
+Every record below is 300 fixed-seed samples on commit 95ed140, made with `signoff sim CONFIG balun --corner C --samples 300 -j 3 --out build/mc-NAME` (CONFIG is signoff/rivtoll.toml for ss_hot and benches/crossings.toml for ff_hot_lv, and `--schematic` is added for the schematic) and read with `python3 tools/balun_samples.py build/mc-NAME`. One record took 106 s on 3 ngspice runs at a time, about 1 s of one thread a sample. The figures are signed as in the table above, and the worst is the sample farthest from zero.
+
+| Corner | Netlist | Imbalance mean | Sigma | Worst (sample) | Phase mean | Sigma | Worst (sample) |
+|---|---|---|---|---|---|---|---|
+| ss_hot | extracted | +0.143 dB | 0.089 dB | +0.460 dB (100) | -3.40 deg | 0.238 deg | -4.04 deg (123) |
+| ss_hot | schematic | -0.279 dB | 0.141 dB | -0.713 dB (294) | +0.43 deg | 0.261 deg | +1.13 deg (3) |
+| ff_hot_lv | extracted | -0.147 dB | 0.088 dB | -0.446 dB (72) | -4.80 deg | 0.236 deg | -5.38 deg (123) |
+| ff_hot_lv | schematic | -0.442 dB | 0.142 dB | -0.882 dB (294) | -1.18 deg | 0.251 deg | -2.04 deg (121) |
+
+The extracted sigma of the imbalance is about 60% of the schematic's, as the averaged length term predicts, while the phase spread is nearly the same on both, since it rests less on M1 against M2.
+
 ## Results
 
 Mismatch runs are `signoff sim signoff/rivtoll.toml balun --corner CORNER -j 2`, which adds the 30 fixed-seed samples, and the same with `--samples 300`. The sigma and the mean are those of the signed imbalance over 300 samples, read from the run folders.
@@ -59,6 +107,15 @@ Mismatch runs are `signoff sim signoff/rivtoll.toml balun --corner CORNER -j 2`,
 | ff_cold | 0.022 dB | 2.8 deg | 0.65 dB | 3.3 deg |
 
 Sample 15 is the worst of the 30 at three corners, with a large length draw on M1. Note that these figures are for the schematic with estimated wire loads. Any asymmetry that the drawn core adds between the X and Y paths shifts the whole distribution.
+
+The figure we quote for mismatch adds the schematic's spread to the extracted nominal offset: the extracted run without mismatch plus three times the schematic's sigma. The extracted nominal holds the wiring and the trims, which the schematic lacks, and the schematic's sigma keeps the gate-length offset of M1 and M2 as one draw a device. Silicon has no reason to average that offset over the fingers of one device, so the extracted sigma is likely optimistic. Records and runs are those of the mismatch section (commit 95ed140).
+
+| Corner | Imbalance, extracted nominal plus 3 sigma of the schematic | Phase error, the same |
+|---|---|---|
+| ss_hot | 0.148 + 3 x 0.141 = 0.571 dB | 3.40 + 3 x 0.261 = 4.18 deg |
+| ff_hot_lv | 0.142 + 3 x 0.142 = 0.568 dB | 4.80 + 3 x 0.251 = 5.55 deg |
+
+Both are within the rows of 1 dB and 10 deg. Note that the phase at ff_hot_lv is over 5 deg once mismatch is counted, and that the 5 deg and 0.15 dB of the drawn core hold for the nominal runs only.
 
 ## Options we did not take
 

@@ -101,3 +101,11 @@ The first estimate of the mixer's noise summed the IF noise of every mixer devic
 ## CI over 30 minutes with the noise bench
 
 The CI run of commit dd1769b, the first with the mixer in the noise bench, was green but took 1853 s. The loop bench sets the wall time: signoff starts it after the benches whose rows come before its row in the limits file, and its transient started 309 s after signoff began the rivtoll rows, after the power run (252 s) and the twelve trim runs had taken their places. The transient then took 1338 s, where the same deck took 1037 s in a scratch run alone on the idle machine, and the planted faults took 187 s after it. Scratch runs showed why the shared machine costs so much: a 60 ns piece of the loop deck took 18.3 s with seven copies of itself beside it, but 23.7 s beside seven of the chain's transients. Two changes that move no figure brought it back. The power run now averages over 100 to 200 ns in place of 100 to 600 ns, which changed the mean of the current that the same run wrote by 0.003%. The detector's trip search starts at the pair of levels that bracketed the trip at every corner (it used to start one level higher and always needed a third run), so every model build has one transient less and gives the same trip. In the CI run of commit 43d2c7f the loop's transient started 227 s after signoff began the rivtoll rows and took 1185 s, the faults took 154 s, CI took 1584 s, and every figure was as before.
+
+## Balun balance spent by the drawing
+
+On the extracted core the balun gave 5.3 to 8.8 deg of phase error and 0.06 to 0.54 dB of imbalance over the four corners and the six crossings, against 2.6 to 5.0 deg and up to 0.17 dB on the schematic (`signoff sim` of the balun bench with and without `--schematic`, commit a03f70d). Scratch runs of the same decks with extracted capacitors removed put 0.16 dB at tt on the couplings of X to OUTN and of Y to OUTP inside M3 and M4, which are equal in size but see unequal swings, and about 1 deg each on the wiring of G3 and G4 and of the outputs. Even with no wiring at all the extracted devices gave 5.2 deg and a spread of 0.33 dB, so equal wiring could not meet 5 deg and 0.15 dB. The balun now carries a 31 fF MIM (CP) from OUTN to VSS, RS2 10% over RS and RL2 about 2% under RL1, all drawn, and the same runs give 0.4 to 4.8 deg and at most 0.148 dB (commit 95ed140, balun page).
+
+## Balun trim that split the passive corners
+
+The first trim took the imbalance that CP adds back with an 11% longer RBX. The phase was within 3.8 deg, but the imbalance reached 0.21 dB at ss_hot and -0.13 dB at ff_hot_lv, because the bleed currents follow the sheet resistance of rppd and the trim was about 0.2 dB stronger at the bcs corners than at wcs (extracted core, scratch worktree state after commit a03f70d). RBX went back to 9 um and RS2 took the trim, which moves the imbalance alike at both passive corners. The last 0.01 dB of centring was taken on the width of RL2 (10.01 um), since a 5 nm step of its length moves every corner by about 0.03 dB.
