@@ -109,3 +109,11 @@ The first cut of the IF common-mode loop drove bleed devices of 80 um / 0.25 um,
 ## Mixer quad headroom read while the loop settles
 
 On commit bbc0107 the headroom bench at tt (`signoff sim signoff/rivtoll.toml headroom --corner tt`, extracted core) gives 80.66 mV, set by the quad device M5 at 33 ns. The deck starts from an operating point with the LO still, and the LO pulls the IF common mode down by about 100 mV when it starts. In the scratch runs of the mixer deck the loop brought it back within about 100 ns. M3 and M6, whose minima fall later in the window, keep 125 mV. The row still holds at tt, but at the corners the first nanoseconds of the window may decide it, not the steady state with the LO running.
+
+## Balun balance spent by the drawing
+
+On the extracted core the balun gave 5.3 to 8.8 deg of phase error and 0.06 to 0.54 dB of imbalance over the four corners and the six crossings, against 2.6 to 5.0 deg and up to 0.17 dB on the schematic (`signoff sim` of the balun bench with and without `--schematic`, commit a03f70d). Scratch runs of the same decks with extracted capacitors removed put 0.16 dB at tt on the couplings of X to OUTN and of Y to OUTP inside M3 and M4, which are equal in size but see unequal swings, and about 1 deg each on the wiring of G3 and G4 and of the outputs. Even with no wiring at all the extracted devices gave 5.2 deg and a spread of 0.33 dB, so equal wiring could not meet 5 deg and 0.15 dB. The balun now carries a 31 fF MIM (CP) from OUTN to VSS, RS2 10% over RS and RL2 about 2% under RL1, all drawn, and the same runs give 0.4 to 4.8 deg and at most 0.148 dB (commit 95ed140, balun page).
+
+## Balun trim that split the passive corners
+
+The first trim took the imbalance that CP adds back with an 11% longer RBX. The phase was within 3.8 deg, but the imbalance reached 0.21 dB at ss_hot and -0.13 dB at ff_hot_lv, because the bleed currents follow the sheet resistance of rppd and the trim was about 0.2 dB stronger at the bcs corners than at wcs (extracted core, scratch worktree state after commit a03f70d). RBX went back to 9 um and RS2 took the trim, which moves the imbalance alike at both passive corners. The last 0.01 dB of centring was taken on the width of RL2 (10.01 um), since a 5 nm step of its length moves every corner by about 0.03 dB.
