@@ -60,7 +60,7 @@ plots: all build/extracted/rf_core.spice
 # each block's shortest bench and the chain at the crossings of the ranges, outside CI
 CROSSING_JOBS ?= 8
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold_wcs,ff_hot_lv_wcs,ss_hot_bcs,ss_cold_bcs
-CROSSING_RUN := signoff sim benches/crossings.toml s11 balun stability headroom chain --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
+CROSSING_RUN := signoff sim benches/crossings.toml s11 balun stability cm_loop cm_startup headroom chain --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 crossings: all
 	status=0; $(CROSSING_RUN) || status=$$?; \
 	python3 tools/crossings.py build/crossings "$(CROSSING_RUN)" $$status doc/crossings.md && exit $$status

@@ -17,7 +17,7 @@ The input stage and the balun form the drawn core. The coils (Lg, Ls and the two
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN | in | antenna, 50 ohm. The macro blocks DC, so a DC-grounded antenna can be connected directly |
-| LOP, LON | in | LO at 5.79 GHz, 50 ohm each side, 0.3 V peak available per side |
+| LOP, LON | in | LO at 5.79 GHz, 50 ohm each side, 0.3 V peak available per side (0.24 to 0.38 V, see the operating conditions) |
 | IFP, IFN | out | differential IF at 10 MHz, for a load of 1 pF per side |
 | IBIAS | in | 50 uA reference current, constant over temperature |
 | ITH | in | 10 uA comparator threshold current |
@@ -38,6 +38,7 @@ The input stage and the balun form the drawn core. The coils (Lg, Ls and the two
 | VDD | 1.08 V | 1.32 V |
 | Junction temperature | -40 C | 125 C |
 | RF input for the gain rows | | -31.5 dBm |
+| LO level, peak available per side from 50 ohm | 0.24 V (nominal - 2 dB) | 0.38 V (nominal + 2 dB) |
 
 ## Trim procedure
 
