@@ -252,10 +252,10 @@ def if_block_run(corner, relative, name, values):
 
 def mixer_gain(corner, amplitude):
     """Conversion gain, tank differential peak to IF differential peak, in dB, over one IF
-    period after 50 ns of settling."""
+    period after 150 ns, by which the IF common-mode loop has recovered from the LO's start."""
     t, vif, _, _ = if_block_run(corner, "benches/mixer.sp", f"mixer_{amplitude * 1e3:.3g}mv",
                                 {"rf_peak": f"{amplitude / 2:.6e}"})
-    if_peak, _ = measure.tone(t, vif, F_IF, 50e-9, 1)
+    if_peak, _ = measure.tone(t, vif, F_IF, 150e-9, 1)
     return measure.db20(if_peak / amplitude)
 
 

@@ -21,7 +21,11 @@ CORE_DEVICES = {
 
 
 def finger_names(netlist_text):
-    """Map each schematic path of CORE_DEVICES to one extracted finger, or to itself on the schematic."""
+    """Map each schematic path of CORE_DEVICES to one extracted finger, or to itself on the schematic.
+
+    Extraction writes a finger's drain and source in either order, and a finger written the other
+    way round reads a VDS of the other sign, so the finger taken is one written as the schematic's
+    device is."""
     lines = chainlib.core_lines(netlist_text)
     if chainlib.core_is_schematic(lines):
         return {path: path for path in CORE_DEVICES}
@@ -30,11 +34,11 @@ def finger_names(netlist_text):
         for fields in lines:
             if len(fields) < 6 or fields[5] != "sg13_lv_nmos" or fields[2] != gate:
                 continue
-            if {fields[1], fields[3]} == {drain, source}:
+            if (fields[1], fields[3]) == (drain, source):
                 names[path] = fields[0]
                 break
         else:
-            raise measure.MeasureError(f"no finger of {path} ({drain}, {gate}, {source}) in rf_core")
+            raise measure.MeasureError(f"no finger of {path} with drain {drain}, gate {gate} and source {source} in rf_core")
     return names
 
 

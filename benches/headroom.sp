@@ -32,8 +32,8 @@ save @n.xfe.xmix.xm6.nsg13_lv_nmos[vds] @n.xfe.xmix.xm6.nsg13_lv_nmos[vdss] @n.x
 save @n.xfe.xmix.xm7.nsg13_lv_pmos[vds] @n.xfe.xmix.xm7.nsg13_lv_pmos[vdss] @n.xfe.xmix.xm7.nsg13_lv_pmos[sdint]
 save @n.xfe.xmix.xm8.nsg13_lv_pmos[vds] @n.xfe.xmix.xm8.nsg13_lv_pmos[vdss] @n.xfe.xmix.xm8.nsg13_lv_pmos[sdint]
 
-* 30 ns settle left out of the file, then one 10 MHz beat
-tran 5p 130n 30n 5p
+* 150 ns left out of the file while the IF common-mode loop recovers from the LO's start, then one 10 MHz beat
+tran 5p 250n 150n 5p
 wrdata headroom.dat all
 .endc
 .end

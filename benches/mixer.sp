@@ -31,7 +31,7 @@ set num_threads=1
 * the trapezoidal rule, because gear loses 0.16 dB where the mixer runs at 5.8 GHz
 option method=trap reltol=1e-4
 save v(ifp) v(ifn) v(det) v(ref) v(cmp)
-tran 5p 150n 0 8p
+tran 5p 250n 0 8p
 let vif = v(ifp) - v(ifn)
 let margin = v(det) - v(ref)
 wrdata {name}.dat vif margin v(cmp)

@@ -34,12 +34,12 @@ SETTLE_NS = 50
 TRIAL_UA = 10.0              # gate current of the run that reads the gate bias resistance
 PHASES = 6                   # LO phases over a quarter period, at the midpoints of equal steps
 
-# the mixer's devices after the transconductor: the quad, its gate bias and the bias node LB's
-# generator, and the IF loads; every other device of the front end acts before the switches
+# the mixer's devices after the transconductor: the quad, its gate feeds and LB's diodes and
+# feed, the IF loads and the common-mode sense resistors across them
 MIXER = "xfe.xmix."
 SWITCH_SIDE = [MIXER + name for name in (
-    "xm3", "xm4", "xm5", "xm6", "xr5", "xr6", "xm10", "xm11", "xr12", "xm13", "xr13", "xm15", "xr10",
-    "xr7", "xr8", "xc5", "xc6")]
+    "xm3", "xm4", "xm5", "xm6", "xr5", "xr6", "xr16", "xm28", "xm29",
+    "xr7", "xr8", "xc5", "xc6", "xr14", "xr15")]
 
 
 def conversion(corner):

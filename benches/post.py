@@ -27,7 +27,7 @@ HEADROOM_DEVICES = [
     ("xfe.xmix.xm7", "pmos"),
     ("xfe.xmix.xm8", "pmos"),
 ]
-HEADROOM_WINDOW = (30e-9, 130e-9)
+HEADROOM_WINDOW = (150e-9, 250e-9)
 
 
 def run_folder():

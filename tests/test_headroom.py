@@ -197,12 +197,12 @@ def test_read_named_wrdata_without_header_fails(tmp_path):
 # post step on a made-up run
 
 def made_up_run(folder, worst_device, depth, skip=None):
-    t = uneven_time(30e-9, 130e-9, 4000)
+    t = uneven_time(150e-9, 250e-9, 4000)
     names, columns = [], [t]
     for device, kind in post.HEADROOM_DEVICES:
         vds = np.full_like(t, 0.40)
         if device == worst_device:
-            vds = vds - dip(t, depth, 77e-9)
+            vds = vds - dip(t, depth, 197e-9)
         for name, column in zip(vector_names(device, kind), [vds, np.full_like(t, 0.15), np.ones_like(t)]):
             if name != skip:
                 names.append(name)
@@ -223,7 +223,7 @@ def test_post_headroom_known_answer(tmp_path, monkeypatch, capsys, device):
     assert figures(out) == {"headroom_mv": pytest.approx(130.0, abs=1.0)}
     worst = [line.split() for line in out.splitlines() if line.startswith("worst device")]
     assert len(worst) == 1 and worst[0][2] == device
-    assert float(worst[0][4]) == pytest.approx(77.0, abs=0.1)
+    assert float(worst[0][4]) == pytest.approx(197.0, abs=0.1)
 
 
 def test_post_headroom_missing_device_fails(tmp_path, monkeypatch, capsys):

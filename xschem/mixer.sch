@@ -106,18 +106,18 @@ C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=C6 model=cap_cmim w=6u l=6u m=1 spi
 C {lab_pin.sym} 400 870 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 400 930 0 0 {name=l52 lab=IFN}
 T {55 fF, pole near 55 MHz with the 1 pF load} 440 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M7 l=0.13u w=26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M7 l=0.26u w=26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 780 900 0 0 {name=l54 lab=BG}
 C {lab_pin.sym} 820 930 0 0 {name=l55 lab=QSP}
 C {lab_pin.sym} 820 900 0 0 {name=l56 lab=VDD}
-T {bleed, 0.6 mA, short for little drain capacitance on the quad sources, BG 0.55 V at tt} 840 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M8 l=0.13u w=26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bleed, 0.58 mA, 25 units of M31, 0.26 um for less current kick when the LO starts} 840 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M8 l=0.26u w=26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1180 900 0 0 {name=l58 lab=BG}
 C {lab_pin.sym} 1220 930 0 0 {name=l59 lab=QSN}
 C {lab_pin.sym} 1220 900 0 0 {name=l60 lab=VDD}
-T {bleed, 0.6 mA, short for little drain capacitance on the quad sources, BG 0.55 V at tt} 1240 945 0 0 0.2 0.2 {}
+T {bleed, 0.58 mA, 25 units of M31} 1240 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M14 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l61 lab=IBGM}
 C {lab_pin.sym} 1580 900 0 0 {name=l62 lab=IBGM}
@@ -128,12 +128,12 @@ C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R9 w=0.5u l=3u model=rppd body=VSS spi
 C {lab_pin.sym} 2000 870 0 0 {name=l65 lab=GRS}
 C {lab_pin.sym} 2000 930 0 0 {name=l66 lab=VSS}
 T {unit, 84 mV at 50 uA} 2040 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M16 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M16 l=2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l89 lab=IBBL}
 C {lab_pin.sym} 380 1500 0 0 {name=l90 lab=IBBL}
 C {lab_pin.sym} 420 1530 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 420 1500 0 0 {name=l92 lab=VSS}
-T {IBBL diode, reference of the loop's tail} 440 1545 0 0 0.2 0.2 {}
+T {IBBL diode, 16 fingers of M27's size} 440 1545 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C7 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l271 lab=LGP}
 C {lab_pin.sym} 0 2130 0 0 {name=l272 lab=VSS}
@@ -157,50 +157,78 @@ C {lab_pin.sym} 1620 2130 0 0 {name=l281 lab=TS}
 C {lab_pin.sym} 1620 2100 0 0 {name=l282 lab=VSS}
 T {loop input on the diode side, strong inversion keeps BG above TS} 1640 2145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=M24 l=3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2070 0 0 {name=l283 lab=BG}
+C {lab_pin.sym} 2020 2070 0 0 {name=l283 lab=A}
 C {lab_pin.sym} 1980 2100 0 0 {name=l284 lab=VSET}
 C {lab_pin.sym} 2020 2130 0 0 {name=l285 lab=TS}
 C {lab_pin.sym} 2020 2100 0 0 {name=l286 lab=VSS}
 T {copy of M23, set point input} 2040 2145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M25 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M25 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l287 lab=VDD}
 C {lab_pin.sym} -20 2400 0 0 {name=l288 lab=PD}
 C {lab_pin.sym} 20 2430 0 0 {name=l289 lab=PD}
 C {lab_pin.sym} 20 2400 0 0 {name=l290 lab=VDD}
-T {mirror diode, VSG near the bleed's, little systematic offset} 40 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=M26 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, 4 um for a low VSG, so A sits high} 40 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=M26 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 0 {name=l291 lab=VDD}
 C {lab_pin.sym} 380 2400 0 0 {name=l292 lab=PD}
-C {lab_pin.sym} 420 2430 0 0 {name=l293 lab=BG}
+C {lab_pin.sym} 420 2430 0 0 {name=l293 lab=A}
 C {lab_pin.sym} 420 2400 0 0 {name=l294 lab=VDD}
-T {copy of M25, drives BG} 440 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=M27 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of M25, first stage output A} 440 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=M27 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l295 lab=TS}
 C {lab_pin.sym} 780 2400 0 0 {name=l296 lab=IBBL}
 C {lab_pin.sym} 820 2430 0 0 {name=l297 lab=VSS}
 C {lab_pin.sym} 820 2400 0 0 {name=l298 lab=VSS}
-T {loop tail, 5 uA from M16, sets gm for 7 MHz unity gain} 840 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=C9 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+T {loop tail, 3 uA, one finger of M16} 840 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=C9 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2370 0 0 {name=l299 lab=VDD}
-C {lab_pin.sym} 1200 2430 0 0 {name=l300 lab=BG}
-T {3.8 pF dominant pole, 70 deg margin against the IF pole} 1240 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=R16 w=0.5u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2430 0 0 {name=l300 lab=A}
+T {7.3 pF on A, dominant pole, 63 deg or more against the IF pole} 1240 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=R16 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2370 0 0 {name=l301 lab=VDD}
-C {lab_pin.sym} 1600 2430 0 0 {name=l302 lab=VSET}
-T {16.4k, load drop 0.84 of VDD - LB} 1640 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=R17 w=0.5u l=5.85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 2370 0 0 {name=l303 lab=VSET}
-C {lab_pin.sym} 2000 2430 0 0 {name=l304 lab=LB}
-T {3.1k, VSET 60 mV over LB at tt} 2040 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=M28 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 2430 0 0 {name=l302 lab=LB}
+T {25k, feeds the LB diodes about 15 uA} 1640 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=R17 w=0.5u l=102.26u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2370 0 0 {name=l303 lab=VDD}
+C {lab_pin.sym} 2000 2430 0 0 {name=l304 lab=VSET}
+T {upper part of the set point divider, load drop 0.26 VDD} 2040 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=M28 l=0.8u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 0 {name=l305 lab=LB}
 C {lab_pin.sym} -20 2700 0 0 {name=l306 lab=LB}
 C {lab_pin.sym} 20 2730 0 0 {name=l307 lab=LF}
 C {lab_pin.sym} 20 2700 0 0 {name=l308 lab=VSS}
-T {upper VGS of the string foot, LB 0.81 V at 20 uA} 40 2745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=M29 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {upper diode of LB, 0.8 um for a flatter temperature slope, LB 0.83 V at tt} 40 2745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=M29 l=0.8u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2670 0 0 {name=l309 lab=LF}
 C {lab_pin.sym} 380 2700 0 0 {name=l310 lab=LF}
 C {lab_pin.sym} 420 2730 0 0 {name=l311 lab=VSS}
 C {lab_pin.sym} 420 2700 0 0 {name=l312 lab=VSS}
-T {lower VGS of the string foot} 440 2745 0 0 0.2 0.2 {}
+T {lower diode of LB} 440 2745 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2700 0 0 {name=R18 w=0.5u l=291.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2670 0 0 {name=l313 lab=VSET}
+C {lab_pin.sym} 800 2730 0 0 {name=l314 lab=VSS}
+T {lower part of the set point divider, 74k} 840 2745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=M30 l=1u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 0 {name=l315 lab=VDD}
+C {lab_pin.sym} 1180 2700 0 0 {name=l316 lab=A}
+C {lab_pin.sym} 1220 2730 0 0 {name=l317 lab=N1}
+C {lab_pin.sym} 1220 2700 0 0 {name=l318 lab=VDD}
+T {second stage, 15 fingers of M26's size, so that A sits at PD; one wide finger has a PMOS threshold 0.2 V higher} 1240 2745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=M32 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2670 0 0 {name=l319 lab=N1}
+C {lab_pin.sym} 1580 2700 0 0 {name=l320 lab=N1}
+C {lab_pin.sym} 1620 2730 0 0 {name=l321 lab=VSS}
+C {lab_pin.sym} 1620 2700 0 0 {name=l322 lab=VSS}
+T {mirror diode, wide for BG down to 0.27 V} 1640 2745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2700 0 0 {name=M33 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2670 0 0 {name=l323 lab=BG}
+C {lab_pin.sym} 1980 2700 0 0 {name=l324 lab=N1}
+C {lab_pin.sym} 2020 2730 0 0 {name=l325 lab=VSS}
+C {lab_pin.sym} 2020 2700 0 0 {name=l326 lab=VSS}
+T {pulls the bleed's reference current out of M31} 2040 2745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=M31 l=0.26u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l327 lab=VDD}
+C {lab_pin.sym} -20 3000 0 0 {name=l328 lab=BG}
+C {lab_pin.sym} 20 3030 0 0 {name=l329 lab=BG}
+C {lab_pin.sym} 20 3000 0 0 {name=l330 lab=VDD}
+T {bleed reference, one finger of M7 at a fifth of its width, so BG can go as low as the bleed needs} 40 3045 0 0 0.2 0.2 {}

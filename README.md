@@ -52,7 +52,7 @@ Every figure below comes from the CI run on a clean clone of commit 43d2c7f (`.c
 
 M1 is an inductively degenerated common-source stage matched to 50 ohm, with a series MIM capacitor inside the macro, so that a DC-grounded antenna is safe. Its drain X is the source of the common-gate device M3 and drives the common-source device M2, whose gate is AC-coupled from X. The drain of M2 (node Y) is the source of the second common-gate device M4. Cc1 couples Y to the gate of M3 and Cc2 couples X to the gate of M4, so each common-gate device sees the difference of two nodes that swing in opposite directions, and M3 and M4 carry equal and opposite signal currents into equal rppd loads. M2 is as large as M1 and runs at twice the current of M4, so that Y swings as far as X and the body effect of M3 and M4 cancels. M1 and M2 take their gate bias from one node fed by two matched reference diodes, so a mismatch in the reference moves both currents alike.
 
-The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads (3.6 kohm with 55 fF) whose pole, with the IF load, sits near 55 MHz.
+The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads (3.6 kohm with 55 fF). The LO reaches the quad gates through a divider of two MIMs a side (95 fF in series, 150 fF to ground), so the swing at the gates follows a MIM ratio and not the gate capacitance. The bleed takes about 0.58 mA of the transconductor's 0.67 mA, and an IF common-mode loop sets how much. It senses the IF common mode through 120 kohm a side, compares it with VSET, which a divider holds at 0.74 of VDD, and drives the bleed as a current mirror: a second stage pulls a current out of a PMOS diode that is 1/25 of the bleed. The load drop is therefore 0.26 of VDD whatever the resistor corner, and the quad's current follows the load. The quad's gate bias LB is two diodes fed from VDD. The loop's dominant pole is a 7.3 pF MIM on the first stage's output. The IF noise bandwidth that the model uses comes from an AC run of the mixer at the same corner (if_band.sp), 93 MHz at tt.
 
 During trim the logic steps the code, resets the envelope detector for one cycle, waits 8 cycles and counts three comparator decisions. The datasheet (doc/datasheet.md) gives the tester's procedure, the scan word and the reload of a stored code after reset.
 
@@ -104,7 +104,9 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 | stability | command | stability.sp through benches/stability.py, which names Y as the netlist does: 20 ps current kicks into X, Y and the tank, 5 ns apart, the ringing left 2 to 3 ns after each kick over its first peak, and the effective Q at 5.8 GHz from that decay. The locked row names this window; 15 to 20 ns, which it named before, is where any tank short of an oscillator has decayed to nothing. A tank with Q of 10 leaves 0.03 there, and only a loaded Q above about 16 passes 0.1 |
 | balun | deck | one-point AC at 5.8 GHz, balun outputs loaded by the cascode stage, code 8, and 30 mismatch samples at tt |
 | noise | command | benches/noise.py: .noise at 5.8 GHz to the balun output, to the tank and to the mixer quad's sources; a 150 ns transient at -60 dBm with the LO running for the conversion gain and the LO's swing at the quad gates; and .noise at 10 MHz with the LO held at 6 phases by currents into the quad gates. The front end's noise figure adds the mixer's shares to the tank's, an estimate (see the datasheet's limits of the simulation), all at code 8 |
-| headroom | command | headroom.sp through benches/headroom.py, which points its probes at one finger of M1 to M4 in the extracted core: 130 ns transient at -31.5 dBm with the LO running, VDS - VDSAT of every signal-path device |
+| headroom | command | headroom.sp through benches/headroom.py, which points its probes at one finger of M1 to M4 in the extracted core, written as the schematic's device: 250 ns transient at -31.5 dBm with the LO running, VDS - VDSAT of every signal-path device from 150 to 250 ns, after the IF common-mode loop has recovered from the LO's start |
+| cm_loop | command | benches/cm_loop.py moves the bleed gates of the mixer onto their own net in a copy of the netlist, and cm_loop.sp closes the loop there for DC only and reads the return ratio from 1 kHz to 1 GHz |
+| cm_startup | deck | 3.2 us transient of the mixer with the supply and the bias currents ramped from 0 in 1 us and the LO running, the IF common mode 2 us after the ramp against its final value |
 | trim | command | tank gain per code with the tank shifted by -15%, 0 and +15% (AC only), then the tone search and trim through the model |
 | loop | command | 3.3 us closed-loop transient at tt with rivtoll_trim in ngspice's d_cosim, the code read back through SCAN_OUT |
 | logic | command | self-checking Icarus testbench of rivtoll_trim around the model, with a reset test |
@@ -116,7 +118,8 @@ The command benches run their own decks, which are kept as plain ngspice files n
 | Deck | Measurement | Run by |
 |---|---|---|
 | tank_gain.sp | AC gain to the tank at 5.8 GHz, codes 0 to 15 | chain, trim, loop, drop |
-| mixer.sp | mixer, detector, comparator and bias, driven at the tank nodes with the LO running | chain, trim, loop, drop |
+| mixer.sp | mixer, detector, comparator and bias, driven at the tank nodes with the LO running, the gain read from 150 to 250 ns | chain, trim, loop, drop |
+| if_band.sp | AC of the mixer's differential IF impedance with the LO stopped, for the model's IF noise bandwidth | chain, trim, loop, drop |
 | trip.sp | the same blocks with a 10 MHz tone fed into the IF and the LO stopped | chain, trim, loop, drop |
 | rf_drop.sp | tank swing of the whole chain at one code and tone, LO stopped | chain, drop |
 | chain.sp | whole chain at one code and tone, IF and comparator output | chain, drop |

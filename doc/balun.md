@@ -87,6 +87,8 @@ Every record below is 300 fixed-seed samples on commit 95ed140, made with `signo
 
 The extracted sigma of the imbalance is about 60% of the schematic's, as the averaged length term predicts, while the phase spread is nearly the same on both, since it rests less on M1 against M2.
 
+The figure we quote for a part is the conservative one: the extracted nominal balance (the balance table above) plus three sigmas of the schematic's spread. That is 0.148 + 3 x 0.141 = 0.571 dB and 3.40 + 3 x 0.261 = 4.18 deg at ss_hot, and 0.142 + 3 x 0.142 = 0.568 dB and 4.80 + 3 x 0.251 = 5.55 deg at ff_hot_lv, against the specification's 1 dB and 10 deg.
+
 ## Results
 
 Mismatch runs are `signoff sim signoff/rivtoll.toml balun --corner CORNER -j 2`, which adds the 30 fixed-seed samples, and the same with `--samples 300`. The sigma and the mean are those of the signed imbalance over 300 samples, read from the run folders.

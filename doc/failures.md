@@ -117,3 +117,27 @@ On the extracted core the balun gave 5.3 to 8.8 deg of phase error and 0.06 to 0
 ## Balun trim that split the passive corners
 
 The first trim took the imbalance that CP adds back with an 11% longer RBX. The phase was within 3.8 deg, but the imbalance reached 0.21 dB at ss_hot and -0.13 dB at ff_hot_lv, because the bleed currents follow the sheet resistance of rppd and the trim was about 0.2 dB stronger at the bcs corners than at wcs (extracted core, scratch worktree state after commit a03f70d). RBX went back to 9 um and RS2 took the trim, which moves the imbalance alike at both passive corners. The last 0.01 dB of centring was taken on the width of RL2 (10.01 um), since a 5 nm step of its length moves every corner by about 0.03 dB.
+
+## Headroom probe on a reversed finger
+
+After the balun was redrawn, `signoff sim signoff/rivtoll.toml headroom --corner ff_cold` on the tree of commit d523055 printed -800.8 mV for M3 of the balun. The bench points its probe at the first extracted finger whose nets match the device, and the first finger of M3 was now written with drain and source the other way round, so its VDS came out with the wrong sign. benches/headroom.py now takes a finger written as the schematic's device and fails when there is none, and its tests cover both orders. The same run then gave 76.35 mV at ff_cold.
+
+## Noise bench naming the old mixer's devices
+
+The noise bench sorts the mixer's devices into the switch side by name, and its list still named the LB generator of the mixer before the common-mode loop (M10, M11, M13, M15, R10, R12, R13). The mixer with the loop has none of them, and the noise measurement fails on a listed device that the run does not hold. The list now names the quad, its gate feeds, LB's diodes and feed, the loads and the common-mode sense resistors. `signoff sim signoff/rivtoll.toml noise --corner tt` on the mixer with the current-mode loop then gives an LNA noise figure of 3.85 dB and a front-end estimate of 6.56 dB.
+
+## Loop amplifier at its floor with slow transistors
+
+The first common-mode loop drove the bleed gates BG straight from the amplifier's output. In scratch runs of the mixer deck at the ten corners of the crossings page (mixer, detector, comparator and bias as schematics, tree of commit d523055), BG had to fall to 0.32 V at ss with 1.08 V, under the 0.33 V that the amplifier's output can reach with its tail node 0.3 V high, so the IF common mode sat 78 mV under VSET at ss_cold and 34 mV at ss_hot. The loop now drives the bleed as a current mirror: a second stage (M30 into M32 and M33) pulls a current out of a diode M31, 1/25 of the bleed, and BG goes wherever the bleed needs it. The compensation capacitor moved from BG to the first stage's output. In the same scratch runs, with the loop as it went in (the note on one wide finger below), every corner regulates to within 1 mV, the return ratio is 49 to 58 dB, and the phase margin 63.4 to 80.5 deg.
+
+## IF common mode kicked by the LO's start
+
+Every transient starts from an operating point with the LO still. When the LO starts, the quad's sources rise, the bleed and the transconductor see their VDS change, and the IF common mode falls by 150 to 170 mV within 10 ns. The loop, whose unity gain is 2.6 MHz at ss_hot, brings it within 8 mV after about 130 ns and within 2 mV after 200 ns (scratch runs of the mixer deck, mixer with the current-mode loop). The headroom bench read its window from 30 ns, where it saw the kick and not the running circuit: at ff_cold with the LO 2 dB high it gave 22 mV at 30 ns where the settled window gives over 100 mV. A bleed of 0.26 um in place of 0.13 um cut the kick from 175 to 150 mV but did not remove it. The headroom deck now reads 150 to 250 ns and the mixer deck's gain 150 to 250 ns.
+
+## Load drop and LB against ss_cold
+
+With the loop regulating, the load drop is a fixed share of VDD and LB is two diodes. Scratch runs of the mixer deck with the loop settled (mixer alone, the tank swing of -31.5 dBm taken as 91 mV at 1.08 V and -40 C and 70 mV at 125 C, and 136 mV for the linear range) tried three things. A drop of 0.24, 0.27 and 0.30 of VDD moved the linear range at ss_cold from 1.05 to 0.85 dB, while the quad's headroom with the LO 2 dB high fell from 63 to 7 mV there and the hot corners lost about 1 mV for every 1 mV of extra drop. Diodes of 3, 3.5, 4.5, 5 and 6 um moved LB by about 25 mV a micron, trading the transconductor's headroom with the LO 2 dB low (ff_hot_lv_wcs at the hot end) against the quad's with the LO 2 dB high (ss_cold at the cold end), and 0.8 um in place of 0.5 um flattened LB's temperature slope by about 20 mV over the range. A quad of 24 um in place of 16 um lost 6 mV at ss_cold. A share of 0.26 of VDD, 3.5 um / 0.8 um diodes and the 16 um quad went in. On the extracted core ss_cold then gives a linear range of 0.983 dB and 1.021 dB with the tank at +15%, and 46.0 mV of headroom with the LO 2 dB high (`signoff sim`, chain and headroom at ss_cold). The two rows ask opposite things of the drop at ss_cold, and a drop that grows at -40 C only, or a transconductor whose gain does not rise at -40 C, is what is left. A scratch network that adds a PMOS diode's VSG to the set point moved it by under 2 mV over temperature and was dropped.
+
+## Loop offset from one wide finger
+
+With the second stage as one PMOS finger of 40 um (M30) against the 4 um diode M25, the IF common mode sat 14 mV under VSET at ss_cold and 20 mV at ss_hot, and M24 was in triode at ss_cold. The kit's lv PMOS model gives a 40 or 80 um single finger a threshold of 0.66 V where a 4 um finger has 0.43 V (ss, -40 C), so the output node A sat 0.2 V under PD. A wider M30 only made it worse (25 mV at 80 um). Built as 15 fingers of 4 um, M30 has M25's threshold, A sits within 10 mV of PD, and the common mode is within 1 mV of VSET at the ten corners of the crossings page, with a return ratio of 49 to 58 dB. The tail mirror had the same fault: a 64 um single finger against a 9.6 um one gave 2.4 to 3.8 uA where the ratio promised 7.5 uA. M16 is now 16 fingers of M27's 4 um. These were scratch operating points of the mixer deck on the tree of the current-mode loop.
