@@ -394,15 +394,21 @@ def dsb_noise_figure_db(tank_db, switch_db, post_noise, emf_gain, reference, res
     return 10.0 * math.log10(tank + folding * max(switch - tank, 0.0) + post_noise**2 / source_at_if)
 
 
+def sweep(frequency, values, kind):
+    """A frequency sweep and its values as arrays, at least three points, finite, rising."""
+    f = np.asarray(frequency, dtype=float)
+    v = np.asarray(values, dtype=kind)
+    if f.size != v.size or f.size < 3:
+        raise MeasureError("frequency and value vectors are short or of unequal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(v))) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies not rising, or values that are not finite")
+    return f, v
+
+
 def noise_bandwidth(frequency, magnitude, reference):
     """Noise bandwidth (Hz) of a response sampled from near DC upward: the integral of its
     power over frequency, over its power at `reference`, trapezoidal in frequency."""
-    f = np.asarray(frequency, dtype=float)
-    h = np.asarray(magnitude, dtype=float)
-    if f.size != h.size or f.size < 3:
-        raise MeasureError("frequency and magnitude vectors are short or of unequal length")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))) or np.any(np.diff(f) <= 0):
-        raise MeasureError("frequencies must be finite and rising, magnitudes finite")
+    f, h = sweep(frequency, magnitude, float)
     if not f[0] <= reference <= f[-1]:
         raise MeasureError(f"reference {reference:g} Hz outside {f[0]:g} to {f[-1]:g} Hz")
     if h[-1] ** 2 > 1e-3 * np.max(h) ** 2:
@@ -418,12 +424,7 @@ def noise_bandwidth(frequency, magnitude, reference):
 def loop_margins(frequency, ratio):
     """Unity-gain frequency (Hz) and phase margin (degrees) of a loop's return ratio, which is
     positive at the lowest frequency where the feedback is negative."""
-    f = np.asarray(frequency, dtype=float)
-    ratio = np.asarray(ratio, dtype=complex)
-    if f.size != ratio.size or f.size < 3:
-        raise MeasureError("frequency and return ratio vectors are short or of unequal length")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(ratio))) or np.any(np.diff(f) <= 0):
-        raise MeasureError("frequencies not rising, or values that are not finite")
+    f, ratio = sweep(frequency, ratio, complex)
     magnitude = np.abs(ratio)
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     if magnitude[0] <= 1:
