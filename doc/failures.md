@@ -141,3 +141,7 @@ With the loop regulating, the load drop is a fixed share of VDD and LB is two di
 ## Loop offset from one wide finger
 
 With the second stage as one PMOS finger of 40 um (M30) against the 4 um diode M25, the IF common mode sat 14 mV under VSET at ss_cold and 20 mV at ss_hot, and M24 was in triode at ss_cold. The kit's lv PMOS model gives a 40 or 80 um single finger a threshold of 0.66 V where a 4 um finger has 0.43 V (ss, -40 C), so the output node A sat 0.2 V under PD. A wider M30 only made it worse (25 mV at 80 um). Built as 15 fingers of 4 um, M30 has M25's threshold, A sits within 10 mV of PD, and the common mode is within 1 mV of VSET at the ten corners of the crossings page, with a return ratio of 49 to 58 dB. The tail mirror had the same fault: a 64 um single finger against a 9.6 um one gave 2.4 to 3.8 uA where the ratio promised 7.5 uA. M16 is now 16 fingers of M27's 4 um. These were scratch operating points of the mixer deck on the tree of the current-mode loop.
+
+## Linear range at ff_cold with the drop a share of VDD
+
+With the loop regulating to within 1 mV, the load drop at 1.32 V is 0.343 V, and `signoff sim signoff/rivtoll.toml chain --corner ff_cold` on commit c8e3e98 gives a mixer_range of 1.038 dB (1.017 and 1.054 dB with the tank at -15% and +15%, 0.986 dB with the LO 2 dB high). The tank swings further at ff_cold than anywhere else (the chain's gain is 32.8 dB there), so the 1.5 times point asks the quad for more current than 0.343 V over 3.6 kohm. ss_cold at 1.08 V leaves no room to raise the share of VDD (0.996 dB and 49.6 mV there), so the drop must grow faster with VDD than a share of it does, for which the divider needs a reference that moves neither with temperature nor with the corner. Three were tried in scratch runs of the mixer deck. A larger share (0.27 and 0.30 of VDD) mends ff_cold and takes 9 mV a 0.01 from the quads at 1.08 V. A current from IBBL into VSET (VSET = VDD/2 + I R) moved with the corner from 2.9 to 5.3 uA, which put the drop between 0.26 and 0.48 V. A PMOS diode's VSG summed into VSET moved the drop by under 2 mV over temperature, too little to matter. None went in.
