@@ -122,4 +122,4 @@ These curves are at tt and were drawn by tools/plots.py (`make plots`), which li
 - Mismatch was simulated at tt only in CI (30 samples), and over 300 samples at ss_hot and ff_hot_lv on both the extracted and the schematic netlist on the balun page. The extracted core draws the kit's gate-length offset once per finger, so its spread is the smaller. The conservative figure is the extracted nominal balance plus three sigmas of the schematic's spread: 0.571 dB and 4.18 deg at ss_hot, 0.568 dB and 5.55 deg at ff_hot_lv.
 - The mixer is a schematic. Its IF common-mode loop's phase margin counts the sense node's devices only, and a drawn mixer must keep that node's wiring small or add it to the loop bench.
 - The closed trim loop was simulated at tt only. Its steps of 12 ps read the IF about 0.2 dB low, so it latches code 6 where a run with 4 ps steps latches 7.
-- At the crossings of the specification's ranges, outside CI (`make crossings`, commit 2557410), the gain falls to 23.55 dB with slow transistors at 125 C against fast passives, and the mixer quad leaves saturation with fast transistors against slow passives. The crossings page lists every figure.
+- At the crossings of the specification's ranges, outside CI (`make crossings`, commit c8e3e98, extracted core), the gain falls to 23.92 dB with slow transistors at 125 C against fast passives, and the mixer's gain drop at 1.5 times its input reaches 1.43 dB at 1.32 V and -40 C. Every device keeps 54.7 mV of headroom at the crossings with the tank at -15%, 0 and +15% and with the LO 2 dB high, and 44.7 mV with the LO 2 dB low at ff_hot_lv_wcs. The crossings page lists every figure.
