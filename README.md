@@ -18,41 +18,45 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 43d2c7f (`.ci/run`, `signoff run signoff/rivtoll.toml`), whose last line was SIGNOFF PASS for rivtoll and for rf_core. Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too, while its notes list only cascode_amp, cap_bank, mixer, env_detector, comparator and bias as "simulated from the SPICE netlist, with no layout extracted". Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit ac66658 (`.ci/run`, `signoff run signoff/rivtoll.toml`). Its last line for rf_core was SIGNOFF PASS. For rivtoll it was SIGNOFF OPEN, not signed off: every row is met but two, which stand in signoff/pending (mixer_range at ff_cold and headroom_lo_range at ss_cold with the LO 2 dB high). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
-| Conversion gain | >= 24 dB | 31.1 dB | 26.3 dB | 32.0 dB | 33.9 dB | extracted, chain |
-| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | 26.09, 26.51 dB | | | extracted, chain |
+| Conversion gain | >= 24 dB | 30.2 dB | 25.4 dB | 31.1 dB | 32.8 dB | extracted, chain |
+| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | 25.22, 25.63 dB | | | extracted, chain |
 | Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | extracted, chain |
-| S11 at 5.8 GHz | <= -7 dB | -23.1 dB | -23.4 dB | -21.9 dB | -21.9 dB | extracted, s11 |
-| Supply power at 1.2 V | <= 18 mW | 10.3 mW | | | | extracted, power |
-| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0013 | 0.0017 | 0.0018 | 0.0015 | extracted, stability |
-| Balun imbalance | <= 1 dB | 0.27 dB | 0.31 dB | 0.37 dB | 0.26 dB | extracted, balun |
-| Balun phase error | <= 10 deg | 6.6 deg | 8.4 deg | 6.0 deg | 5.6 deg | extracted, balun |
-| Balun imbalance, worst of 30 mismatch samples | <= 1 dB | 0.41 dB | | | | extracted, balun |
-| Balun phase error, worst of 30 mismatch samples | <= 10 deg | 7.0 deg | | | | extracted, balun |
-| Gain drop at -31.5 dBm | <= 1 dB | 0.27 dB | 0.12 dB | 0.38 dB | 0.44 dB | model, chain |
-| Model against transistors | <= 1 dB | 0.44 dB | 0.44 dB | 0.47 dB | 0.30 dB | model and extracted, chain |
-| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0 to 0.04 dB | model with logic, trim |
-| Tone over the trip | 2 to 4 dB | 2.56 to 2.68 dB | 2.62 to 3.45 dB | 2.63 to 3.48 dB | 3.28 to 3.43 dB | model with logic, trim |
+| S11 at 5.8 GHz | <= -7 dB | -23.0 dB | -23.4 dB | -21.6 dB | -21.7 dB | extracted, s11 |
+| Supply power at 1.2 V | <= 18 mW | 10.1 mW | | | | extracted, power |
+| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0013 | 0.0017 | 0.0018 | 0.0012 | extracted, stability |
+| Balun imbalance | <= 1 dB | 0.011 dB | 0.148 dB | 0.125 dB | 0.088 dB | extracted, balun |
+| Balun phase error | <= 10 deg | 2.3 deg | 3.4 deg | 1.1 deg | 2.0 deg | extracted, balun |
+| Balun imbalance, worst of 30 mismatch samples | <= 1 dB | 0.23 dB | | | | extracted, balun |
+| Balun phase error, worst of 30 mismatch samples | <= 10 deg | 2.8 deg | | | | extracted, balun |
+| Gain drop at -31.5 dBm | <= 1 dB | 0.40 dB | 0.18 dB | 0.58 dB | 0.62 dB | model, chain |
+| Model against transistors | <= 1 dB | 0.29 dB | 0.32 dB | 0.29 dB | 0.26 dB | model and extracted, chain |
+| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 to 0.19 dB | 0 to 0.17 dB | 0 to 0.03 dB | model with logic, trim |
+| Tone over the trip | 2 to 4 dB | 2.64 to 2.78 dB | 2.56 to 3.37 dB | 2.52 to 3.37 dB | 2.57 to 3.50 dB | model with logic, trim |
 | Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 3 | extracted, trim |
-| Closed trim loop, trim loss | <= 1 dB | 0.18 dB (code 6, best 7, window 4 to 8) | | | | extracted with logic, loop |
+| Closed trim loop, trim loss | <= 1 dB | 0 dB | | | | extracted with logic, loop |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL around the model, logic |
 | Trim logic setup and hold slack, slow and fast Liberty, 5% derate | >= 0 ns | 1.72, 0.13 ns | | | | routed netlist, flow |
 | Trim logic routing violations | 0 | 0 | | | | routed block, flow |
-| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.39 dB | 0.18 dB | 0.61 dB | 0.69 dB | extracted, chain |
-| Headroom, VDS - VDSAT (own row) | >= 50 mV | 80.9 mV | 58.1 mV | 60.5 mV | 59.9 mV | extracted, headroom |
-| LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.2 dB | 3.1 dB | 3.0 dB | extracted, noise |
-| Front-end DSB noise figure, estimate with the mixer (stretch) | <= 6 dB | 6.4 dB | 9.8 dB | 5.7 dB | 4.9 dB | extracted, estimate: .noise at 5.8 GHz to the tank and to the mixer quad's sources, .noise at 10 MHz with the LO held at six phases, and a small-tone transient for the conversion gain; noise |
+| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.68 dB | 0.30 dB | 0.996 dB | 1.038 dB, pending | extracted, chain |
+| Mixer drop, LO 2 dB high (own row) | <= 1 dB | | | | 0.986 dB | extracted, chain |
+| Headroom, VDS - VDSAT (own row) | >= 50 mV | 102.2 mV | 72.7 mV | 82.5 mV | 109.0 mV | extracted, headroom |
+| Headroom, LO 2 dB low and high (own row) | >= 50 mV | 100.5, 93.0 mV | 69.0, 72.7 mV | 82.5, 49.6 mV, pending | 109.1, 109.0 mV | extracted, headroom |
+| IF common-mode loop phase margin (own row) | >= 60 deg | 73.3 deg | 79.5 deg | 69.1 deg | 66.2 deg | schematic mixer, cm_loop |
+| IF common mode 2 us after power-up (own row) | <= 10 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.003 mV | schematic mixer, cm_startup |
+| LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.3 dB | 3.1 dB | 3.1 dB | extracted, noise |
+| Front-end DSB noise figure, estimate with the mixer (stretch) | <= 6 dB | 6.6 dB | 10.1 dB | 5.9 dB | 5.0 dB | extracted, estimate: .noise at 5.8 GHz to the tank and to the mixer quad's sources, .noise at 10 MHz with the LO held at six phases, and a small-tone transient for the conversion gain; noise |
 
-`signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The trim logic goes through the stock OpenROAD flow in the flow bench, whose three rows (setup and hold slack at the slow and fast corners with a 5% derate, and routing violations) are met. The open items stand in signoff/pending. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending).
+`signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The trim logic goes through the stock OpenROAD flow in the flow bench, whose three rows (setup and hold slack at the slow and fast corners with a 5% derate, and routing violations) are met. The open items stand in signoff/pending. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending). The balun's conservative mismatch figure, the extracted nominal balance plus three sigmas of the schematic's spread over 300 samples, is 0.571 dB and 4.18 deg at ss_hot and 0.568 dB and 5.55 deg at ff_hot_lv.
 
 ## How the chain works
 
 M1 is an inductively degenerated common-source stage matched to 50 ohm, with a series MIM capacitor inside the macro, so that a DC-grounded antenna is safe. Its drain X is the source of the common-gate device M3 and drives the common-source device M2, whose gate is AC-coupled from X. The drain of M2 (node Y) is the source of the second common-gate device M4. Cc1 couples Y to the gate of M3 and Cc2 couples X to the gate of M4, so each common-gate device sees the difference of two nodes that swing in opposite directions, and M3 and M4 carry equal and opposite signal currents into equal rppd loads. M2 is as large as M1 and runs at twice the current of M4, so that Y swings as far as X and the body effect of M3 and M4 cancels. M1 and M2 take their gate bias from one node fed by two matched reference diodes, so a mismatch in the reference moves both currents alike.
 
-The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads (3.6 kohm with 55 fF). The LO reaches the quad gates through a divider of two MIMs a side (95 fF in series, 150 fF to ground), so the swing at the gates follows a MIM ratio and not the gate capacitance. The bleed takes about 0.58 mA of the transconductor's 0.67 mA, and an IF common-mode loop sets how much. It senses the IF common mode through 120 kohm a side, compares it with VSET, which a divider holds at 0.74 of VDD, and drives the bleed as a current mirror: a second stage pulls a current out of a PMOS diode that is 1/25 of the bleed. The load drop is therefore 0.26 of VDD whatever the resistor corner, and the quad's current follows the load. The quad's gate bias LB is two diodes fed from VDD. The loop's dominant pole is a 7.3 pF MIM on the first stage's output. The IF noise bandwidth that the model uses comes from an AC run of the mixer at the same corner (if_band.sp), 93 MHz at tt.
+The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads (3.6 kohm with 55 fF). The LO reaches the quad gates through a divider of two MIMs a side (95 fF in series, 150 fF to ground), so the swing at the gates follows a MIM ratio and not the gate capacitance. The bleed takes about 0.58 mA of the transconductor's 0.67 mA, and an IF common-mode loop sets how much. It senses the IF common mode through 120 kohm a side, compares it with VSET, which a divider holds at 0.74 of VDD, and drives the bleed as a current mirror: a second stage pulls a current out of a PMOS diode that is 1/25 of the bleed. The load drop is therefore 0.26 of VDD whatever the resistor corner, and the quad's current follows the load. The quad's gate bias LB is two diodes fed from VDD. The loop's dominant pole is a 7.3 pF MIM on the first stage's output. The IF noise bandwidth that the model uses comes from an AC run of the mixer at the same corner (if_band.sp), 93 MHz at tt in `signoff sim` of the chain at tt on the mixer before the loop's last sizing (the loop is not on the IF's differential path).
 
 During trim the logic steps the code, resets the envelope detector for one cycle, waits 8 cycles and counts three comparator decisions. The datasheet (doc/datasheet.md) gives the tester's procedure, the scan word and the reload of a stored code after reset.
 
@@ -92,7 +96,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
 `make flow` takes rivtoll_trim through the stock ORFS flow for ihp-sg13g2 to a routed block in build/flow, in about 2 minutes on 2 cores. It is not part of `make all`. The flow bench runs it again in its own folder.
 
-`make crossings` runs s11, balun, stability, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It takes about 30 minutes on 8 cores and is not part of CI.
+`make crossings` runs s11, balun, stability, cm_loop, cm_startup, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It took 55 minutes on 8 cores on commit c8e3e98 (each crossing runs the chain and headroom benches with the tank shifted and the LO 2 dB under and over) and is not part of CI.
 
 ## Benches
 
@@ -133,7 +137,7 @@ What a script varies is written in the deck as a `{name}` placeholder (for examp
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 
-The CI run above (green, SIGNOFF PASS) took 1584 s (26 minutes) on 8 cores. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 20 minutes (17 minutes in a scratch run of the same deck alone on the idle machine, the deck that the CI run of commit dd1769b wrote), and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9), as the scratch runs in the failure notes show.
+The CI run above (green, SIGNOFF OPEN for rivtoll with the two pending rows, SIGNOFF PASS for rf_core) took 2106 s (35 minutes) on 8 cores, over the 30 minutes we aim for: the headroom bench now runs 250 ns at three LO levels a corner and the two common-mode loop benches were added, and that time is not yet won back. Before them it took 1584 s (26 minutes). The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 20 minutes (17 minutes in a scratch run of the same deck alone on the idle machine, the deck that the CI run of commit dd1769b wrote), and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9), as the scratch runs in the failure notes show.
 
 ## Open items
 

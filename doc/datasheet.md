@@ -71,7 +71,7 @@ A reset returns the code to 8, which can lose several dB of gain on a part whose
 
 ## Characteristics
 
-Figures are from the CI run of commit 43d2c7f (`signoff run signoff/rivtoll.toml`; every figure but the front end's noise figure, which that run estimates with the mixer for the first time, the same at the precision given here as in the run of commit 078d195) at the four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side.
+The table below has not yet been redrawn for the mixer with its common-mode loop; the README's results table holds the figures of the CI run of commit ac66658, which replace it where they differ. Figures are from the CI run of commit 43d2c7f (`signoff run signoff/rivtoll.toml`; every figure but the front end's noise figure, which that run estimates with the mixer for the first time, the same at the precision given here as in the run of commit 078d195) at the four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
