@@ -207,7 +207,7 @@ T {lower diode of LB} 440 2745 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 2700 0 0 {name=R18 w=0.5u l=291.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 2670 0 0 {name=l313 lab=VSET}
 C {lab_pin.sym} 800 2730 0 0 {name=l314 lab=VSS}
-T {lower part of the set point divider, 74k} 840 2745 0 0 0.2 0.2 {}
+T {lower part of the set point divider, 148k, about 6 uA with the upper part} 840 2745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=M30 l=1u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2670 0 0 {name=l315 lab=VDD}
 C {lab_pin.sym} 1180 2700 0 0 {name=l316 lab=A}
