@@ -4,7 +4,8 @@ xmix rfp rfn lop lon ifp ifn ib_gm ib_bl vdd 0 mixer
 xdet ifp ifn 0 ith ib_det det ref vdd 0 env_detector
 xbias ibias ib_lna ib_cg ib_lna ib_cas ib_gm ib_bl ib_det vdd 0 bias
 rlna ib_lna 0 10k
-iibias vdd ibias pwl(0 0 1u 50u)
+.include $ROOT/benches/ibias.spice
+bibias vdd ibias i=ibias_at_temp()*min(time/1u, 1)
 iith vdd ith pwl(0 0 1u 10u)
 cifp ifp 0 1p
 cifn ifn 0 1p

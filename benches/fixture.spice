@@ -12,7 +12,8 @@ rrf rfsrc rfin 50
 .include $ROOT/benches/lo.spice
 
 * reference currents drawn from VDD
-iibias vdd ibias 50u
+.include $ROOT/benches/ibias.spice
+bibias vdd ibias i=ibias_at_temp()
 iith vdd ith 10u
 
 * next stage on the IF, logic input on CMP

@@ -5,7 +5,8 @@ xdet ifp ifn drst ith ib_det det ref vdd 0 env_detector
 xcmp det ref clk cmp vdd 0 comparator
 xbias ibias ib_lna ib_cg ib_lna ib_cas ib_gm ib_bl ib_det vdd 0 bias
 rlna ib_lna 0 10k
-iibias vdd ibias 50u
+.include $ROOT/benches/ibias.spice
+bibias vdd ibias i=ibias_at_temp()
 iith vdd ith 10u
 cifp ifp 0 1p
 cifn ifn 0 1p

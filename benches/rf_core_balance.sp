@@ -11,8 +11,9 @@ xlg rfin rfg coil l=4.3n
 xls s 0 coil l=0.4n
 
 * the bias block's three mirror outputs
-iibn vdd ibn 100u
-iibcg vdd ibcg 50u
+.include $ROOT/benches/ibias.spice
+bibn vdd ibn i=2*ibias_at_temp()
+bibcg vdd ibcg i=ibias_at_temp()
 
 * cascode stage input on each side: coupling MIM, gate bias resistor, pair device over its tail
 xcp outp gp cap_cmim w=30u l=30u m=1

@@ -73,19 +73,13 @@ C {lab_pin.sym} 1980 300 0 0 {name=l36 lab=IB}
 C {lab_pin.sym} 2020 330 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 2020 300 0 0 {name=l38 lab=VSS}
 T {IB diode, 50 uA, tail fingers} 2040 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R4 w=0.5u l=10.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R4 w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 0 630 0 0 {name=l40 lab=VB}
-T {0.28 V drop splits pair and tail VDS, pair 58 mV at ss_hot with bcs} 40 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M12 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode feed, about 50 uA} 40 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M12 l=0.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l41 lab=VB}
 C {lab_pin.sym} 380 600 0 0 {name=l42 lab=VB}
-C {lab_pin.sym} 420 630 0 0 {name=l43 lab=SB}
+C {lab_pin.sym} 420 630 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 420 600 0 0 {name=l44 lab=VSS}
-T {pair replica, 50 uA} 440 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M13 l=0.26u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l45 lab=SB}
-C {lab_pin.sym} 780 600 0 0 {name=l46 lab=IB}
-C {lab_pin.sym} 820 630 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 820 600 0 0 {name=l48 lab=VSS}
-T {tail replica, 50 uA} 840 645 0 0 0.2 0.2 {}
+T {VB diode at high overdrive, so VB rises with temperature like the tail VDSAT and holds over the resistor corner} 440 645 0 0 0.2 0.2 {}

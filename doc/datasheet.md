@@ -19,7 +19,7 @@ The input stage and the balun form the drawn core. The coils (Lg, Ls and the two
 | RFIN | in | antenna, 50 ohm. The macro blocks DC, so a DC-grounded antenna can be connected directly |
 | LOP, LON | in | LO at 5.79 GHz, 50 ohm each side, 0.3 V peak available per side (0.24 to 0.38 V, see the operating conditions) |
 | IFP, IFN | out | differential IF at 10 MHz, for a load of 1 pF per side |
-| IBIAS | in | 50 uA reference current, constant over temperature |
+| IBIAS | in | reference current into the macro, 48.5 uA at 27 C with a share proportional to absolute temperature (see IBIAS below) |
 | ITH | in | 10 uA comparator threshold current |
 | CLK | in | 80 MHz trim clock, stopped after trim |
 | RST_N | in | asynchronous reset, active low. The code returns to 8 |
@@ -39,6 +39,22 @@ The input stage and the balun form the drawn core. The coils (Lg, Ls and the two
 | Junction temperature | -40 C | 125 C |
 | RF input for the gain rows | | -31.5 dBm |
 | LO level, peak available per side from 50 ohm | 0.24 V (nominal - 2 dB) | 0.38 V (nominal + 2 dB) |
+
+### IBIAS
+
+Every stage mirrors IBIAS, so its temperature behaviour sets the gain over temperature. The host must supply
+
+IBIAS = 28 uA + 20.5 uA x T / 300.15 K,
+
+a flat part and a part proportional to absolute temperature (for example a bandgap current and a delta-VBE current summed).
+
+| Junction temperature | IBIAS |
+|---|---|
+| -40 C | 43.9 uA |
+| 27 C | 48.5 uA |
+| 125 C | 55.2 uA |
+
+The pin sits 0.40 V (ff, 1.32 V, -40 C) to 0.51 V (ss, 1.08 V, 125 C) above VSS (operating points of the bias cell alone, schematic), so a source fed from VDD must keep its current with 0.57 V across it at VDD = 1.08 V. The current must be settled before RST_N is released, because the IP has no start-up of its own for it. Every row of the characteristics was run with exactly this law. A tolerance on it has not been characterised. The gain moves about 0.14 dB per percent of IBIAS at tt (chain bench at tt with a constant 40 and 62.5 uA, 26.68 and 33.12 dB, extracted core, commit fb8ffd2), so a host reference that is 5% low costs about 0.7 dB.
 
 ## Trim procedure
 
