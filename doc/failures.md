@@ -145,3 +145,11 @@ With the second stage as one PMOS finger of 40 um (M30) against the 4 um diode M
 ## Linear range at ff_cold with the drop a share of VDD
 
 With the loop regulating to within 1 mV, the load drop at 1.32 V is 0.343 V, and `signoff sim signoff/rivtoll.toml chain --corner ff_cold` on commit c8e3e98 gives a mixer_range of 1.038 dB (1.017 and 1.054 dB with the tank at -15% and +15%, 0.986 dB with the LO 2 dB high). The tank swings further at ff_cold than anywhere else (the chain's gain is 32.8 dB there), so the 1.5 times point asks the quad for more current than 0.343 V over 3.6 kohm. ss_cold at 1.08 V leaves no room to raise the share of VDD (0.996 dB and 49.6 mV there), so the drop must grow faster with VDD than a share of it does, for which the divider needs a reference that moves neither with temperature nor with the corner. Three were tried in scratch runs of the mixer deck. A larger share (0.27 and 0.30 of VDD) mends ff_cold and takes 9 mV a 0.01 from the quads at 1.08 V. A current from IBBL into VSET (VSET = VDD/2 + I R) moved with the corner from 2.9 to 5.3 uA, which put the drop between 0.26 and 0.48 V. A PMOS diode's VSG summed into VSET moved the drop by under 2 mV over temperature, too little to matter. None went in.
+
+## Half of IBIAS PTAT against the 125 C headroom
+
+With IBIAS at 25 uA flat plus 25 uA PTAT (1.163 times 50 uA at 125 C), the gain came back at the crossings, 26.06 dB at ss_hot_bcs with the tank at -15%, and mixer_range fell to 0.698 dB at ff_cold and under 1 dB at the cold crossings. The headroom at ss_hot did not hold: the cascode stage's tail M10 kept 35.0 mV and the input device M1 41.1 mV (88.6 and 72.8 mV with the constant bias), and the mixer transconductor 17.5 mV at ff_hot_lv_wcs with the LO 2 dB low (`signoff sim` of the headroom bench, extracted core). The share was cut to 20.5 of 48.5 uA at 27 C, which still takes about 1.9 dB of tank swing away at -40 C and gives back about 1.5 dB at 125 C.
+
+## Cascode gate bias from a resistor drop with a PTAT current
+
+The pair's gate bias VB was VDD less the bias current through R4, so the split of VDS between the pair and the tail moved with the resistor corner and now with IBIAS's temperature too. Shortening R4 from 10.6 to 10 um held the tail at ss_hot (58.2 mV) and left the pair 45.7 mV at ss_cold_bcs with the LO 2 dB high (`signoff sim` of the headroom bench at the two points, extracted core). A diode of 1 um by 0.7 um fed through R4 sets VB at about 0.8 V whatever the resistor corner and IBIAS, and operating points of the cascode stage and the bias cell at the ten corners picked its length (0.5 um left the tail 39 mV at ss_cold, 0.8 um the pair 29 mV at ss_hot_bcs).
