@@ -152,4 +152,4 @@ With IBIAS at 25 uA flat plus 25 uA PTAT (1.163 times 50 uA at 125 C), the gain 
 
 ## Cascode gate bias from a resistor drop with a PTAT current
 
-The pair's gate bias VB was VDD less the bias current through R4, so the split of VDS between the pair and the tail moved with the resistor corner and now with IBIAS's temperature too. Shortening R4 from 10.6 to 10 um held the tail at ss_hot (58.2 mV) and left the pair 45.7 mV at ss_cold_bcs with the LO 2 dB high (`signoff sim` of the headroom bench at the two points, extracted core). A diode of 1 um by 0.7 um fed through R4 sets VB at about 0.8 V whatever the resistor corner and IBIAS, and operating points of the cascode stage and the bias cell at the ten corners picked its length (0.5 um left the tail 39 mV at ss_cold, 0.8 um the pair 29 mV at ss_hot_bcs).
+The pair's gate bias VB was VDD less the bias current through R4, so the split of VDS between the pair and the tail moved with the resistor corner and now with IBIAS's temperature too. Shortening R4 from 10.6 to 10 um held the tail at ss_hot (58.2 mV) and left the pair 45.7 mV at ss_cold_bcs with the LO 2 dB high (`signoff sim` of the headroom bench at the two points, extracted core). A diode of 1 um by 0.7 um fed through R4 sets VB at about 0.8 V whatever the resistor corner and IBIAS, and operating points of the cascode stage and the bias cell at the ten corners picked its size (1 um by 0.5 um left the tail 39 mV at ss_cold and 0.8 um by 0.8 um the pair 29 mV at ss_hot_bcs, operating points without the swing).
