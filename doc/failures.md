@@ -153,3 +153,11 @@ With IBIAS at 25 uA flat plus 25 uA PTAT (1.163 times 50 uA at 125 C), the gain 
 ## Cascode gate bias from a resistor drop with a PTAT current
 
 The pair's gate bias VB was VDD less the bias current through R4, so the split of VDS between the pair and the tail moved with the resistor corner and now with IBIAS's temperature too. Shortening R4 from 10.6 to 10 um held the tail at ss_hot (58.2 mV) and left the pair 45.7 mV at ss_cold_bcs with the LO 2 dB high (`signoff sim` of the headroom bench at the two points, extracted core). A diode of 1 um by 0.7 um fed through R4 sets VB at about 0.8 V whatever the resistor corner and IBIAS, and operating points of the cascode stage and the bias cell at the ten corners picked its size (1 um by 0.5 um left the tail 39 mV at ss_cold and 0.8 um by 0.8 um the pair 29 mV at ss_hot_bcs, operating points without the swing).
+
+## Balun balance with a current that follows temperature
+
+With the PTAT share the extracted balun's imbalance grew from 0.125 to 0.310 dB at ss_cold, to 0.354 dB at ss_cold_bcs and to 0.244 dB at ff_hot_lv (`signoff sim` of the balun deck at the five corners and make crossings, commit 1fd820a). At the cold points OUTP is the larger output and at ff_hot_lv OUTN is, so trimming RL2 or RBY again would only move the error from one end to the other. M2 runs at a lower current density than M3, so their gm ratio moves with the current, as the review's finding 45 said. The 1 dB row is met everywhere; bringing M2 and M3 to one current density is a change to the drawn core and has not been made.
+
+## Mixer stack at fast, hot and 1.08 V
+
+At ff_hot_lv_wcs the mixer transconductor keeps 27.3 mV with the LO 2 dB low and the quad 35.4 mV with the LO 2 dB high (make crossings, commit 1fd820a). The PTAT share puts 10% more current through the transconductor's degeneration at 125 C and about 1.5 dB more tank swing into the mixer, and the quad's sources ride about 60 mV higher with the LO 2 dB high than 2 dB low. The two ends share one stack, so together they are about 37 mV short. Operating points of the mixer at the ten corners with part of the set point divider's lower resistor in rsil (13.9 kohm of 28.5 kohm, rsil rising 31% from 27 to 125 C where rppd rises 2%) give a load drop of 0.237 of VDD at 125 C and 0.282 at -40 C, which would give the quad about 25 mV at 125 C and the cold linear range more drop. The transconductor needs LB to rise at 125 C as well, and LB from one diode over rppd and rsil moved by 80 mV over temperature and sat 100 mV low, so neither went in.
