@@ -18,39 +18,39 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit ac66658 (`.ci/run`, `signoff run signoff/rivtoll.toml`). Its last line for rf_core was SIGNOFF PASS. For rivtoll it was SIGNOFF OPEN, not signed off: every row is met but two, which stand in signoff/pending (mixer_range at ff_cold and headroom_lo_range at ss_cold with the LO 2 dB high). Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit cbdca3d (`.ci/run`, `signoff run signoff/rivtoll.toml`). Its last line was SIGNOFF PASS for rf_core and SIGNOFF PASS for rivtoll: every row is met at the five corners, ss_hot_bcs (slow transistors, fast passives, 1.08 V and 125 C) among them. The project's own open items (the mixer's headroom at the fast, hot crossings, the drawn balun's balance against the 0.15 dB it is held to, and the CI time) stand in signoff/pending. Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
-|---|---|---|---|---|---|---|
-| Conversion gain | >= 24 dB | 30.2 dB | 25.4 dB | 31.1 dB | 32.8 dB | extracted, chain |
-| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | 25.22, 25.63 dB | | | extracted, chain |
-| Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | extracted, chain |
-| S11 at 5.8 GHz | <= -7 dB | -23.0 dB | -23.4 dB | -21.6 dB | -21.7 dB | extracted, s11 |
-| Supply power at 1.2 V | <= 18 mW | 10.1 mW | | | | extracted, power |
-| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0013 | 0.0017 | 0.0018 | 0.0012 | extracted, stability |
-| Balun imbalance | <= 1 dB | 0.011 dB | 0.148 dB | 0.125 dB | 0.088 dB | extracted, balun |
-| Balun phase error | <= 10 deg | 2.3 deg | 3.4 deg | 1.1 deg | 2.0 deg | extracted, balun |
-| Balun imbalance, worst of 30 mismatch samples | <= 1 dB | 0.23 dB | | | | extracted, balun |
-| Balun phase error, worst of 30 mismatch samples | <= 10 deg | 2.8 deg | | | | extracted, balun |
-| Gain drop at -31.5 dBm | <= 1 dB | 0.40 dB | 0.18 dB | 0.58 dB | 0.62 dB | model, chain |
-| Model against transistors | <= 1 dB | 0.29 dB | 0.32 dB | 0.29 dB | 0.26 dB | model and extracted, chain |
-| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 to 0.19 dB | 0 to 0.17 dB | 0 to 0.03 dB | model with logic, trim |
-| Tone over the trip | 2 to 4 dB | 2.64 to 2.78 dB | 2.56 to 3.37 dB | 2.52 to 3.37 dB | 2.57 to 3.50 dB | model with logic, trim |
-| Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 3 | extracted, trim |
-| Closed trim loop, trim loss | <= 1 dB | 0 dB | | | | extracted with logic, loop |
-| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL around the model, logic |
-| Trim logic setup and hold slack, slow and fast Liberty, 5% derate | >= 0 ns | 1.72, 0.13 ns | | | | routed netlist, flow |
-| Trim logic routing violations | 0 | 0 | | | | routed block, flow |
-| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.68 dB | 0.30 dB | 0.996 dB | 1.038 dB, pending | extracted, chain |
-| Mixer drop, LO 2 dB high (own row) | <= 1 dB | | | | 0.986 dB | extracted, chain |
-| Headroom, VDS - VDSAT (own row) | >= 50 mV | 102.2 mV | 72.7 mV | 82.5 mV | 109.0 mV | extracted, headroom |
-| Headroom, LO 2 dB low and high (own row) | >= 50 mV | 100.5, 93.0 mV | 69.0, 72.7 mV | 82.5, 49.6 mV, pending | 109.1, 109.0 mV | extracted, headroom |
-| IF common-mode loop phase margin (own row) | >= 60 deg | 73.3 deg | 79.5 deg | 69.1 deg | 66.2 deg | schematic mixer, cm_loop |
-| IF common mode 2 us after power-up (own row) | <= 10 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.003 mV | schematic mixer, cm_startup |
-| LNA noise figure (stretch) | <= 4.5 dB | 3.8 dB | 5.3 dB | 3.1 dB | 3.1 dB | extracted, noise |
-| Front-end DSB noise figure, estimate with the mixer (stretch) | <= 6 dB | 6.6 dB | 10.1 dB | 5.9 dB | 5.0 dB | extracted, estimate: .noise at 5.8 GHz to the tank and to the mixer quad's sources, .noise at 10 MHz with the LO held at six phases, and a small-tone transient for the conversion gain; noise |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | Source, bench |
+|---|---|---|---|---|---|---|---|
+| Conversion gain | >= 24 dB | 29.3 dB | 26.9 dB | 28.6 dB | 29.9 dB | 25.3 dB | extracted, chain |
+| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | | | | 25.36, 25.66 dB | extracted, chain |
+| Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | 0 | extracted, chain |
+| S11 at 5.8 GHz | <= -7 dB | -23.1 dB | -23.0 dB | -22.7 dB | -22.3 dB | -22.2 dB | extracted, s11 |
+| Supply power at 1.2 V | <= 18 mW | 9.7 mW | | | | | extracted, power |
+| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0013 | 0.0016 | 0.0020 | 0.0013 | 0.0012 | extracted, stability |
+| Balun imbalance | <= 1 dB | 0.021 dB | 0.033 dB | 0.310 dB | 0.062 dB | 0.013 dB | extracted, balun |
+| Balun phase error | <= 10 deg | 2.4 deg | 3.0 deg | 1.3 deg | 2.4 deg | 3.9 deg | extracted, balun |
+| Balun imbalance, worst of 30 mismatch samples | <= 1 dB | 0.20 dB | | | | | extracted, balun |
+| Balun phase error, worst of 30 mismatch samples | <= 10 deg | 3.0 deg | | | | | extracted, balun |
+| Gain drop at -31.5 dBm | <= 1 dB | 0.34 dB | 0.24 dB | 0.36 dB | 0.34 dB | 0.18 dB | model, chain |
+| Model against transistors | <= 1 dB | 0.28 dB | 0.34 dB | 0.26 dB | 0.24 dB | 0.26 dB | model and extracted, chain |
+| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0 to 0.10 dB | 0 to 0.13 dB | model with logic, trim |
+| Tone over the trip | 2 to 4 dB | 2.52 to 3.42 dB | 2.89 to 3.28 dB | 2.96 to 3.27 dB | 2.52 to 3.44 dB | 2.51 to 3.39 dB | model with logic, trim |
+| Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 3 | 3 | extracted, trim |
+| Closed trim loop, trim loss | <= 1 dB | 0 dB | | | | | extracted with logic, loop |
+| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | | RTL around the model, logic |
+| Trim logic setup and hold slack, slow and fast Liberty, 5% derate | >= 0 ns | 1.72, 0.13 ns | | | | | routed netlist, flow |
+| Trim logic routing violations | 0 | 0 | | | | | routed block, flow |
+| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.56 dB | 0.41 dB | 0.57 dB | 0.54 dB | 0.31 dB | extracted, chain |
+| Mixer drop, LO 2 dB high (own row) | <= 1 dB | | | | 0.51 dB | | extracted, chain |
+| Headroom, VDS - VDSAT (own row) | >= 50 mV | 131.0 mV | 57.9 mV | 54.9 mV | 165.5 mV | 51.9 mV | extracted, headroom |
+| Headroom, LO 2 dB low and high (own row) | >= 50 mV | 108.6, 110.6 mV | 51.0, 57.6 mV | 54.9, 54.9 mV | 144.2, 183.4 mV | 51.9, 51.9 mV | extracted, headroom |
+| IF common-mode loop phase margin (own row) | >= 60 deg | 73.7 deg | 78.9 deg | 71.0 deg | 68.4 deg | 79.8 deg | schematic mixer, cm_loop |
+| IF common mode 2 us after power-up (own row) | <= 10 mV | 0.000 mV | 0.000 mV | 0.001 mV | 0.000 mV | 0.000 mV | schematic mixer, cm_startup |
+| LNA noise figure (stretch) | <= 4.5 dB | 3.9 dB | 5.0 dB | 3.5 dB | 3.4 dB | 5.4 dB | extracted, noise |
+| Front-end DSB noise figure, estimate with the mixer (stretch) | <= 6 dB | 7.0 dB | 9.2 dB | 7.2 dB | 6.2 dB | 9.5 dB | extracted, estimate: .noise at 5.8 GHz to the tank and to the mixer quad's sources, .noise at 10 MHz with the LO held at six phases, and a small-tone transient for the conversion gain; noise |
 
-`signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The trim logic goes through the stock OpenROAD flow in the flow bench, whose three rows (setup and hold slack at the slow and fast corners with a 5% derate, and routing violations) are met. The open items stand in signoff/pending. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending). The balun's conservative mismatch figure, the extracted nominal balance plus three sigmas of the schematic's spread over 300 samples, is 0.571 dB and 4.18 deg at ss_hot and 0.568 dB and 5.55 deg at ff_hot_lv.
+`signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The trim logic goes through the stock OpenROAD flow in the flow bench, whose three rows (setup and hold slack at the slow and fast corners with a 5% derate, and routing violations) are met. The open items stand in signoff/pending. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending). The balun's conservative mismatch figure, the extracted nominal balance plus three sigmas of the schematic's spread over 300 samples, is 0.571 dB and 4.18 deg at ss_hot and 0.568 dB and 5.55 deg at ff_hot_lv. Those 300-sample records were made with the constant IBIAS (commit 95ed140) and have not been run again with the PTAT share, which moved the nominal imbalance at ss_cold from 0.125 to 0.310 dB.
 
 ## How the chain works
 
@@ -98,7 +98,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
 `make flow` takes rivtoll_trim through the stock ORFS flow for ihp-sg13g2 to a routed block in build/flow, in about 2 minutes on 2 cores. It is not part of `make all`. The flow bench runs it again in its own folder.
 
-`make crossings` runs s11, balun, stability, cm_loop, cm_startup, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It took 55 minutes on 8 cores on commit c8e3e98 (each crossing runs the chain and headroom benches with the tank shifted and the LO 2 dB under and over) and is not part of CI.
+`make crossings` runs s11, balun, stability, cm_loop, cm_startup, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It took 54 minutes on 8 cores on commit 1fd820a (each crossing runs the chain and headroom benches with the tank shifted and the LO 2 dB under and over) and is not part of CI.
 
 ## Benches
 
@@ -139,7 +139,7 @@ What a script varies is written in the deck as a `{name}` placeholder (for examp
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 
-The CI run above (green, SIGNOFF OPEN for rivtoll with the two pending rows, SIGNOFF PASS for rf_core) took 2106 s (35 minutes) on 8 cores, over the 30 minutes we aim for: the headroom bench now runs 250 ns at three LO levels a corner and the two common-mode loop benches were added, and that time is not yet won back. Before them it took 1584 s (26 minutes). The loop bench sets the wall time: its 3.3 us transient on the extracted core started 4 minutes into the run, after the benches ahead of it in the limits file, and took 20 minutes (17 minutes in a scratch run of the same deck alone on the idle machine, the deck that the CI run of commit dd1769b wrote), and the planted faults ran after it for another 2.5 minutes. Its steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it latches code 6 where a run with fine steps latches 7 (window 4 to 9), as the scratch runs in the failure notes show.
+The CI run above (green, SIGNOFF PASS for rivtoll and for rf_core) took 2336 s (39 minutes) on 8 cores, over the 30 minutes we aim for, and that time is not yet won back. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 8 minutes into the run, after the benches ahead of it in the limits file (ss_hot_bcs, the fifth corner, adds to those), and took 22 minutes, and the planted faults ran after the rows for another 6 minutes. Before the fifth corner a CI run took 2106 s (commit ac66658). The loop bench's steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it can latch one code under a run with fine steps, as the scratch runs in the failure notes show.
 
 ## Open items
 

@@ -66,7 +66,7 @@ The tank is trimmed once, on the tester, with a 5.8 GHz tone at RFIN and the LO 
 4. While the valid bit is 0, raise the tone by 1 dB and repeat from step 2.
 5. At the first valid result, raise the tone by a further 2.5 dB and trim again. This result is the one stored.
 
-The first valid result comes with the tone 0 to 1 dB above the comparator's trip at the best code, so the stored trim is made 2.5 to 3.5 dB above it, 0.5 dB inside the specification's range of 2 to 4 dB at either end. In the trim bench of the CI run of commit 26af087 (model with the trim logic, gains from the extracted core) the stored trim was made 2.56 to 3.48 dB above the trip over the four corners with the tank shifted by -15%, 0 and +15%, at -37.5 dBm at tt.
+The first valid result comes with the tone 0 to 1 dB above the comparator's trip at the best code, so the stored trim is made 2.5 to 3.5 dB above it, 0.5 dB inside the specification's range of 2 to 4 dB at either end. In the trim bench of the CI run of commit cbdca3d (model with the trim logic, gains from the extracted core) the stored trim was made 2.51 to 3.44 dB above the trip over the five corners with the tank shifted by -15%, 0 and +15%, at -35.5 dBm at tt.
 
 A trim steps the code from 0 to 15, 15 clock cycles a code. The passing codes form a window, and the code latched is the middle of that window. A window that reaches code 0 is rounded down and one that reaches code 15 is rounded up. With no passing code the code returns to 8 and the valid bit stays 0.
 
@@ -87,32 +87,33 @@ A reset returns the code to 8, which can lose several dB of gain on a part whose
 
 ## Characteristics
 
-The table below has not yet been redrawn for the mixer with its common-mode loop; the README's results table holds the figures of the CI run of commit ac66658, which replace it where they differ. Figures are from the CI run of commit 43d2c7f (`signoff run signoff/rivtoll.toml`; every figure but the front end's noise figure, which that run estimates with the mixer for the first time, the same at the precision given here as in the run of commit 078d195) at the four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side.
+Figures are from the CI run of commit cbdca3d (`signoff run signoff/rivtoll.toml`) at the five corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, slow passives), ss_cold (1.08 V, -40 C, slow passives), ff_cold (1.32 V, -40 C, fast passives) and ss_hot_bcs (1.08 V, 125 C, slow transistors with fast passives), with IBIAS following its law. Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side. The crossings page (doc/crossings.md, make crossings on commit 1fd820a) has the other crossings of the ranges, where the gain is 25.27 to 31.63 dB with the tank at -15%, 0 and +15%.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Conversion gain, 5.8 GHz to 10 MHz, trimmed code | 26.3 | 31.1 | 33.9 | dB | extracted |
-| Conversion gain at ss_hot, tank -15% and +15% | 26.09 | | 26.51 | dB | extracted |
-| S11 at 5.8 GHz | | -23.1 | -21.9 | dB | extracted |
-| Supply power at 1.2 V, LO drive excluded | | 10.3 | | mW | extracted |
-| Balun amplitude imbalance | | 0.27 | 0.37 | dB | extracted |
-| Balun phase error from 180 deg | | 6.6 | 8.4 | deg | extracted |
-| Balun imbalance, worst of 30 mismatch samples at tt | | | 0.41 | dB | extracted |
-| Balun phase error, worst of 30 mismatch samples at tt | | | 7.0 | deg | extracted |
-| Gain drop at -31.5 dBm against -60 dBm | | 0.27 | 0.44 | dB | model |
-| Mixer gain drop at 1.5 times its -31.5 dBm input | | 0.39 | 0.69 | dB | extracted |
-| Smallest VDS - VDSAT in the signal path at -31.5 dBm | 58.1 | 80.9 | | mV | extracted |
-| Ringing 2 to 3 ns after a current kick | | 0.0013 | 0.0018 | ratio | extracted |
-| LNA noise figure at 5.8 GHz | 3.0 | 3.8 | 5.2 | dB | extracted, .noise |
-| Front-end DSB noise figure with the mixer, at code 8 | 4.9 | 6.4 | 9.8 | dB | extracted, estimate from .noise |
-| Tone over the trip after the trim procedure | 2.56 | | 3.48 | dB | model with logic |
-| Trim loss against the best code, tank -15% to +15% | 0 | 0 | 0.04 | dB | model with logic |
-| Closed trim loop at tt, trim loss (code 6, best 7) | | 0.18 | | dB | extracted with logic |
-| Model against transistors on conversion gain | | 0.44 | 0.47 | dB | model and extracted |
+| Conversion gain, 5.8 GHz to 10 MHz, trimmed code | 25.3 | 29.3 | 29.9 | dB | extracted |
+| Conversion gain at ss_hot_bcs, tank -15% and +15% | 25.36 | | 25.66 | dB | extracted |
+| S11 at 5.8 GHz | | -23.1 | -22.2 | dB | extracted |
+| Supply power at 1.2 V, LO drive excluded | | 9.7 | | mW | extracted |
+| Balun amplitude imbalance | | 0.02 | 0.31 | dB | extracted |
+| Balun phase error from 180 deg | | 2.4 | 3.9 | deg | extracted |
+| Balun imbalance, worst of 30 mismatch samples at tt | | | 0.20 | dB | extracted |
+| Balun phase error, worst of 30 mismatch samples at tt | | | 3.0 | deg | extracted |
+| Gain drop at -31.5 dBm against -60 dBm | | 0.34 | 0.36 | dB | model |
+| Mixer gain drop at 1.5 times its -31.5 dBm input | | 0.56 | 0.57 | dB | extracted |
+| Smallest VDS - VDSAT in the signal path at -31.5 dBm, LO nominal and 2 dB either side | 51.0 | 108.6 | | mV | extracted |
+| Ringing 2 to 3 ns after a current kick | | 0.0013 | 0.0020 | ratio | extracted |
+| IF common-mode loop phase margin | 68.4 | 73.7 | | deg | schematic mixer |
+| LNA noise figure at 5.8 GHz | 3.4 | 3.9 | 5.4 | dB | extracted, .noise |
+| Front-end DSB noise figure with the mixer, at code 8 | 6.2 | 7.0 | 9.5 | dB | extracted, estimate from .noise |
+| Tone over the trip after the trim procedure | 2.51 | | 3.44 | dB | model with logic |
+| Trim loss against the best code, tank -15% to +15% | 0 | 0 | 0.13 | dB | model with logic |
+| Closed trim loop at tt, trim loss | | 0 | | dB | extracted with logic |
+| Model against transistors on conversion gain | | 0.28 | 0.34 | dB | model and extracted |
 
 The gain drop at -31.5 dBm comes from the model. Against whole-chain transients at -60 and -31.5 dBm it is within 0.05 dB at the four corners (0.24 dB from transistors and 0.27 dB from the model at tt, doc/model_drop.md, `make model-drop` on commit 984d70f, extracted core).
 
-The trim logic was taken through the stock OpenROAD flow (flow bench, CI run of commit 43d2c7f). At 80 MHz with a 5% derate it has 1.72 ns of setup slack at the slow Liberty corner (1.08 V, 125 C) and 0.13 ns of hold slack at the fast one (1.32 V, -40 C), with no routing violation.
+The trim logic was taken through the stock OpenROAD flow (flow bench, CI run of commit cbdca3d). At 80 MHz with a 5% derate it has 1.72 ns of setup slack at the slow Liberty corner (1.08 V, 125 C) and 0.13 ns of hold slack at the fast one (1.32 V, -40 C), with no routing violation.
 
 ## Curves
 
@@ -132,10 +133,10 @@ These curves are at tt and were drawn by tools/plots.py (`make plots`), which li
 
 ## Limits of the simulation
 
-- ngspice has no periodic noise analysis, and its devices are silent in transient. The LNA's noise figure is from .noise. The front end's double-sideband noise figure is an estimate at code 8 in three shares: the RF part to the tank, from .noise at 5.8 GHz; what the mixer adds before its switches (transconductor, bleed and their bias), from .noise at 5.8 GHz to the quad's sources, counted pi^2/8 times for the noise that the LO's odd harmonics fold in (the bound for a hard-switched quad and white noise); and the quad with its gate bias and the IF loads, from .noise at 10 MHz with the LO held at six phases over a quarter period by currents into the quad gates, averaged in power and referred to the antenna by the conversion gain of a small-tone transient. That average is exact for white noise; it takes flicker noise as if the LO did not move it and leaves out the capacitances' part at the LO's harmonics. At tt (CI run of commit 43d2c7f) the figure is 5.61 dB to the tank and 5.95 dB to the quad's sources, and the switches and loads bring it to 6.39 dB. At ss_hot the three are 7.81, 8.78 and 9.83 dB: the conversion gain at code 8 is 24.7 dB there against 30.5 dB at tt, so the switches' noise counts for more at the antenna. The noise figure curve stops at the tank. The model's noise at the detector is sized from the RF part's .noise alone.
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The LNA's noise figure is from .noise. The front end's double-sideband noise figure is an estimate at code 8 in three shares: the RF part to the tank, from .noise at 5.8 GHz; what the mixer adds before its switches (transconductor, bleed and their bias), from .noise at 5.8 GHz to the quad's sources, counted pi^2/8 times for the noise that the LO's odd harmonics fold in (the bound for a hard-switched quad and white noise); and the quad with its gate bias and the IF loads, from .noise at 10 MHz with the LO held at six phases over a quarter period by currents into the quad gates, averaged in power and referred to the antenna by the conversion gain of a small-tone transient. That average is exact for white noise; it takes flicker noise as if the LO did not move it and leaves out the capacitances' part at the LO's harmonics. At tt (CI run of commit cbdca3d) the figure is 6.09 dB to the tank and 6.43 dB to the quad's sources, and the switches and loads bring it to 6.97 dB. At ss_hot the three are 7.37, 8.17 and 9.20 dB: the conversion gain at code 8 is 25.5 dB there against 28.8 dB at tt, so the switches' noise counts for more at the antenna. The noise figure curve stops at the tank. The model's noise at the detector is sized from the RF part's .noise alone.
 - The coils are lumped models with a Q of 10, outside the drawn core. Magic extracts no inductance.
 - Only the drawn core is extracted (capacitance). The other blocks are schematics with the kit's junction areas and estimated wire loads.
-- Mismatch was simulated at tt only in CI (30 samples), and over 300 samples at ss_hot and ff_hot_lv on both the extracted and the schematic netlist on the balun page. The extracted core draws the kit's gate-length offset once per finger, so its spread is the smaller. The conservative figure is the extracted nominal balance plus three sigmas of the schematic's spread: 0.571 dB and 4.18 deg at ss_hot, 0.568 dB and 5.55 deg at ff_hot_lv.
+- Mismatch was simulated at tt only in CI (30 samples), and over 300 samples at ss_hot and ff_hot_lv on both the extracted and the schematic netlist on the balun page. The extracted core draws the kit's gate-length offset once per finger, so its spread is the smaller. The conservative figure is the extracted nominal balance plus three sigmas of the schematic's spread: 0.571 dB and 4.18 deg at ss_hot, 0.568 dB and 5.55 deg at ff_hot_lv. The 300-sample records were made with the constant IBIAS and not run again with the PTAT share.
 - The mixer is a schematic. Its IF common-mode loop's phase margin counts the sense node's devices only, and a drawn mixer must keep that node's wiring small or add it to the loop bench.
 - The closed trim loop was simulated at tt only. Its steps of 12 ps read the IF about 0.2 dB low, so it latches code 6 where a run with 4 ps steps latches 7.
 - At the crossings of the specification's ranges, outside CI (`make crossings`, commit c8e3e98, extracted core), the gain falls to 23.92 dB with slow transistors at 125 C against fast passives, and the mixer's gain drop at 1.5 times its input reaches 1.43 dB at 1.32 V and -40 C. Every device keeps 54.7 mV of headroom at the crossings with the tank at -15%, 0 and +15% and with the LO 2 dB high, and 44.7 mV with the LO 2 dB low at ff_hot_lv_wcs. The crossings page lists every figure.
