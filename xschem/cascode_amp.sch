@@ -76,10 +76,10 @@ T {IB diode, 50 uA, tail fingers} 2040 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R4 w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 0 630 0 0 {name=l40 lab=VB}
-T {diode feed, about 50 uA} 40 645 0 0 0.2 0.2 {}
+T {diode feed from VDD} 40 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M12 l=0.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l41 lab=VB}
 C {lab_pin.sym} 380 600 0 0 {name=l42 lab=VB}
 C {lab_pin.sym} 420 630 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 420 600 0 0 {name=l44 lab=VSS}
-T {VB diode at high overdrive, so VB rises with temperature like the tail VDSAT and holds over the resistor corner} 440 645 0 0 0.2 0.2 {}
+T {VB diode at high overdrive, so VB rises with temperature like the tail VDSAT and moves little with the resistor corner} 440 645 0 0 0.2 0.2 {}

@@ -58,7 +58,7 @@ M1 is an inductively degenerated common-source stage matched to 50 ohm, with a s
 
 The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads (3.6 kohm with 55 fF). The LO reaches the quad gates through a divider of two MIMs a side (95 fF in series, 150 fF to ground), so the swing at the gates follows a MIM ratio and not the gate capacitance. The bleed takes about 0.58 mA of the transconductor's 0.67 mA, and an IF common-mode loop sets how much. It senses the IF common mode through 120 kohm a side, compares it with VSET, which a divider holds at 0.74 of VDD, and drives the bleed as a current mirror: a second stage pulls a current out of a PMOS diode that is 1/25 of the bleed. The load drop is therefore 0.26 of VDD whatever the resistor corner, and the quad's current follows the load. The quad's gate bias LB is two diodes fed from VDD. The loop's dominant pole is a 7.3 pF MIM on the first stage's output. The IF noise bandwidth that the model uses comes from an AC run of the mixer at the same corner (if_band.sp), 93 MHz at tt in `signoff sim` of the chain at tt on the mixer before the loop's last sizing (the loop is not on the IF's differential path).
 
-Every stage mirrors IBIAS, which the host supplies as 28 uA flat plus 20.5 uA proportional to absolute temperature (48.5 uA at 27 C, 43.9 uA at -40 C and 55.2 uA at 125 C, in the datasheet). The gm of the input stage and of the cascode stage falls at 125 C with a constant current, and at tt the chain's gain moves about 0.14 dB per percent of IBIAS, so the PTAT share gives back about 1.5 dB at 125 C and takes about 1.9 dB away at -40 C, where the tank swings furthest into the mixer. The cascode stage's pair takes its gate bias VB from a diode (1 um / 0.7 um, about 50 uA through R4 from VDD) rather than from a resistor drop, so that VB does not move with the resistor corner or with IBIAS, and it rises with temperature as the tail's VDSAT does. The benches take IBIAS from one file (benches/ibias.spice), a B source written in ngspice's temper, so every corner runs at its own temperature's current.
+Every stage mirrors IBIAS, which the host supplies as 28 uA flat plus 20.5 uA proportional to absolute temperature (48.5 uA at 27 C, 43.9 uA at -40 C and 55.2 uA at 125 C, in the datasheet). The gm of the input stage and of the cascode stage falls at 125 C with a constant current, and at tt the chain's gain moves about 0.14 dB per percent of IBIAS (chain bench at tt with a constant 40 and 62.5 uA, commit fb8ffd2, extracted core), so by that slope the PTAT share gives back about 1.5 dB at 125 C and takes about 1.9 dB away at -40 C, an estimate, where the tank swings furthest into the mixer. The cascode stage's pair takes its gate bias VB from a diode (1 um / 0.7 um, about 50 uA through R4 from VDD) rather than from a resistor drop, so that VB does not move with the resistor corner or with IBIAS, and it rises with temperature as the tail's VDSAT does. The benches take IBIAS from one file (benches/ibias.spice), a B source written in ngspice's temper, so every corner runs at its own temperature's current.
 
 During trim the logic steps the code, resets the envelope detector for one cycle, waits 8 cycles and counts three comparator decisions. The datasheet (doc/datasheet.md) gives the tester's procedure, the scan word and the reload of a stored code after reset.
 

@@ -148,7 +148,7 @@ With the loop regulating to within 1 mV, the load drop at 1.32 V is 0.343 V, and
 
 ## Half of IBIAS PTAT against the 125 C headroom
 
-With IBIAS at 25 uA flat plus 25 uA PTAT (1.163 times 50 uA at 125 C), the gain came back at the crossings, 26.06 dB at ss_hot_bcs with the tank at -15%, and mixer_range fell to 0.698 dB at ff_cold and under 1 dB at the cold crossings. The headroom at ss_hot did not hold: the cascode stage's tail M10 kept 35.0 mV and the input device M1 41.1 mV (88.6 and 72.8 mV with the constant bias), and the mixer transconductor 17.5 mV at ff_hot_lv_wcs with the LO 2 dB low (`signoff sim` of the headroom bench, extracted core). The share was cut to 20.5 of 48.5 uA at 27 C, which still takes about 1.9 dB of tank swing away at -40 C and gives back about 1.5 dB at 125 C.
+With IBIAS at 25 uA flat plus 25 uA PTAT (1.163 times 50 uA at 125 C), the gain came back at the crossings, 26.06 dB at ss_hot_bcs with the tank at -15%, and mixer_range fell to 0.698 dB at ff_cold and under 1 dB at the cold crossings. The headroom at ss_hot did not hold: the cascode stage's tail M10 kept 35.0 mV and the input device M1 41.1 mV (88.6 and 72.8 mV with the constant bias), and the mixer transconductor 17.5 mV at ff_hot_lv_wcs with the LO 2 dB low (`signoff sim` of the headroom bench on the tree of commit fb8ffd2 with that IBIAS, extracted core). The share was cut to 20.5 of 48.5 uA at 27 C, which still takes about 1.9 dB of tank swing away at -40 C and gives back about 1.5 dB at 125 C.
 
 ## Cascode gate bias from a resistor drop with a PTAT current
 
