@@ -4,6 +4,7 @@ transistors at the code it picks."""
 import sys
 
 import chainlib
+import fingers
 import measure
 from chainlib import MeasureError
 
@@ -11,7 +12,9 @@ from chainlib import MeasureError
 def main():
     corner = chainlib.Corner(applies=("tank_shift", "lo_db"))
 
-    model = chainlib.chain_model(corner)
+    # the chain's transients draw no mismatch, so the core's parallel fingers run as one device each
+    model = chainlib.chain_model(corner, merge=fingers.merged_corner)
+    whole = model["chain_corner"]
     best, gains, trip_mv, params = model["best"], model["gains"], model["trip_mv"], model["params"]
     search = chainlib.tone_search(corner, params)
     code = search["code"]
@@ -20,12 +23,12 @@ def main():
     trip_dbm = 10 * measure.math.log10((trip_mv * 1e-3 / 10 ** (gains[code] / 20)) ** 2 / 100.0) + 30.0
 
     above = trip_dbm + 3.0
-    t, vif, cmp, avail = chainlib.chain_transient(corner, code, above, "chain_above", 300, 60)
+    t, vif, cmp, avail = chainlib.chain_transient(whole, code, above, "chain_above", 300, 60)
     if_peak, _ = measure.tone(t, vif, chainlib.F_IF, 100e-9, 2)
     conv_gain = measure.db20(if_peak / avail)
     errors = measure.wrong_decisions(chainlib.decisions_after(t, cmp, corner.vdd, 60), 1)
 
-    t, _, cmp, _ = chainlib.chain_transient(corner, code, trip_dbm - 6.0, "chain_below", 270, 60)
+    t, _, cmp, _ = chainlib.chain_transient(whole, code, trip_dbm - 6.0, "chain_below", 270, 60)
     errors += measure.wrong_decisions(chainlib.decisions_after(t, cmp, corner.vdd, 60), 0)
 
     model_db = chainlib.tone_search(corner, params, probe=(above, code))

@@ -157,9 +157,9 @@ def shift_element(corner):
     return f"cshift xfe.tp xfe.tn {corner.shift * resonating_capacitance():.6e}\n"
 
 
-def ac_gains(corner):
+def ac_gains(corner, name="ac_gains"):
     """AC gain from the available source voltage to the tank, per code, in dB."""
-    log = run_ngspice(corner, "ac_gains", bench_deck(corner, "benches/tank_gain.sp", shifted=True))
+    log = run_ngspice(corner, name, bench_deck(corner, "benches/tank_gain.sp", shifted=True))
     values = measure.parse_figures(log, [f"gain_{code}" for code in range(16)])
     return [measure.db20(values[f"gain_{code}"]) for code in range(16)]
 
@@ -296,24 +296,27 @@ def detector_trip(corner, guess_mv=60.0, tries=6):
     return 10 ** (measure.zero_crossing_db(low, high) / 20), (low, high)
 
 
-def chain_model(corner, compression=True):
+def chain_model(corner, compression=True, merge=None):
     """Model parameters from block runs at this corner: tank gain per code (AC), the mixer's
     small-signal gain and the detector's trip (transients), the balun's balance (AC) and the
     input noise (.noise). With `compression` the mixer's and the RF part's drops at -31.5 dBm
-    (transients) set the soft limit, and without it the model stays linear."""
+    (transients) set the soft limit, and without it the model stays linear. `merge`, given the
+    corner and the tank gains, returns the corner on which the whole chain's transients run
+    (model["chain_corner"])."""
     tank_db = ac_gains(corner)
     best = measure.best_code(tank_db)
     small = measure.available_voltage(SMALL_DBM) * 10 ** (tank_db[best] / 20)
     mixer_db = mixer_gain(corner, small)
     gains = [g + mixer_db for g in tank_db]
-    model = {"tank_db": tank_db, "best": best, "gains": gains, "mixer_db": mixer_db}
+    model = {"tank_db": tank_db, "best": best, "gains": gains, "mixer_db": mixer_db,
+             "chain_corner": merge(corner, tank_db) if merge else corner}
 
     limit_mv = 1e6
     if compression:
         large = measure.available_voltage(LARGE_DBM) * 10 ** (tank_db[best] / 20)
         model["mixer_drop"] = mixer_db - mixer_gain(corner, large)
         model["range_drop"] = mixer_db - mixer_gain(corner, 1.5 * large)
-        model["rf_drop"] = rf_compression(corner, best)
+        model["rf_drop"] = rf_compression(model["chain_corner"], best)
         linear_mv = measure.available_voltage(LARGE_DBM) * 10 ** (gains[best] / 20) * 1e3
         limit_mv = limit_for(model["rf_drop"] + model["mixer_drop"], linear_mv)
 

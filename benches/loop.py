@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import chainlib
+import fingers
 import measure
 from chainlib import CLOCK_NS, MeasureError, ROOT
 
@@ -29,8 +30,10 @@ def main():
         "avail": f"{measure.available_voltage(tone_dbm):.6e}", "supply": corner.vdd, "threshold": corner.vdd / 2,
         "scan_ns": SCAN_NS, "stop_ns": STOP_NS,
     }
-    deck = chainlib.bench_deck(corner, "benches/loop.sp", values, shifted=True)
-    chainlib.run_ngspice(corner, "loop", deck)
+    # the transient draws no mismatch, so the core's parallel fingers run as one device each
+    merged = fingers.merged_corner(corner, tank_db)
+    deck = chainlib.bench_deck(merged, "benches/loop.sp", values, shifted=True)
+    chainlib.run_ngspice(merged, "loop", deck)
     t, (scan_out, done) = measure.read_wrdata(corner.folder / "loop.dat", 2)
 
     first_edge = -(-SCAN_NS // CLOCK_NS)
