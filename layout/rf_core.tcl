@@ -217,16 +217,16 @@ load rf_core -force
 # rows above the channel, pairs placed outward from the axis: {left right kind size left_nets right_nets}
 set rows {
     {
-        {M2A M2B mos {2.5 24} {SM2 G2 Y} {SM2 G2 Y}}
+        {M2A M2B mos {2.5 32} {SM2 G2 Y} {SM2 G2 Y}}
         {M1A M1B mos {2.5 24} {SM G1 X} {SM G1 X}}
         {RB RB2 res {0.5 38.5 0.5 19.2} {IBN G1} {IBN G2}}
         {MR MR2 mos {2.5 1} {SR IBN IBN} {SR2 IBN IBN}}
-        {RS RS2 res {20 2.5 20 2.75} {SM S} {SM2 VSS}}
+        {RS RS2 res {20 2.5 20 2.7} {SM S} {SM2 VSS}}
         {RSR RSR2 res {2 13} {SR VSS} {SR2 VSS}}
     }
     {
-        {RL1 RL2 res {10 2.6 10.01 2.545} {VDD OUTN} {VDD OUTP}}
-        {RBX RBY res {4 9 4 8.7} {VDD X} {VDD Y}}
+        {RL1 RL2 res {10 2.68 10.06 2.51} {VDD OUTN} {VDD OUTP}}
+        {RBX RBY res {4 9 4 6.95} {VDD X} {VDD Y}}
         {DL DR res {4 9} {VSS VSS} {VSS VSS}}
         {M4A M4B mos {5 4} {Y G4 OUTP} {Y G4 OUTP}}
         {M3A M3B mos {5 4} {X G3 OUTN} {X G3 OUTN}}
@@ -280,12 +280,12 @@ set channel_bottom [expr {-[llength $track_nets] * $track_pitch - 1.0}]
 set band_top [expr {$channel_bottom - 6.0}]
 set capacitors {
     {CB -21 36.5 G1 RFG 10 -10}
-    {CM 25 44.7 G2 X -12 -6}
+    {CM 25 44.7 G2 X -12 -4}
     {CC1 -77 48.3 G3 Y 18 12}
     {CC2 77 48.3 G4 X -18 -12}
     {CS -135 57.7 SM S 26 20}
     {CS2 135 57.7 SM2 VSS -26 -20}
-    {CP -46 4.5 OUTN VSS 1.1 -1.1}
+    {CP -45 4.5 OUTN VSS 1.1 -1.1}
 }
 foreach capacitor $capacitors {
     lassign $capacitor inst x size top bottom top_offset bottom_offset
