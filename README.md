@@ -54,7 +54,7 @@ Every figure below comes from the CI run on a clean clone of commit cbdca3d (`.c
 
 ## How the chain works
 
-M1 is an inductively degenerated common-source stage matched to 50 ohm, with a series MIM capacitor inside the macro, so that a DC-grounded antenna is safe. Its drain X is the source of the common-gate device M3 and drives the common-source device M2, whose gate is AC-coupled from X. The drain of M2 (node Y) is the source of the second common-gate device M4. Cc1 couples Y to the gate of M3 and Cc2 couples X to the gate of M4, so each common-gate device sees the difference of two nodes that swing in opposite directions, and M3 and M4 carry equal and opposite signal currents into equal rppd loads. M2 is as large as M1 and runs at twice the current of M4, so that Y swings as far as X and the body effect of M3 and M4 cancels. M1 and M2 take their gate bias from one node fed by two matched reference diodes, so a mismatch in the reference moves both currents alike.
+M1 is an inductively degenerated common-source stage matched to 50 ohm, with a series MIM capacitor inside the macro, so that a DC-grounded antenna is safe. Its drain X is the source of the common-gate device M3 and drives the common-source device M2, whose gate is AC-coupled from X. The drain of M2 (node Y) is the source of the second common-gate device M4. Cc1 couples Y to the gate of M3 and Cc2 couples X to the gate of M4, so each common-gate device sees the difference of two nodes that swing in opposite directions, and M3 and M4 carry equal and opposite signal currents into equal rppd loads. M2 has 64 fingers to M1's 48 and about 2.4 times the current of M4, so that Y swings close to -X on the drawn core and the body effect and output conductance of M3 and M4 hardly unbalance the outputs as the bias moves with temperature. M1 and M2 take their gate bias from one node fed by two matched reference diodes, so a mismatch in the reference moves both currents alike.
 
 The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor, a PMOS bleed into the quad and RC loads (3.6 kohm with 55 fF). The LO reaches the quad gates through a divider of two MIMs a side (95 fF in series, 150 fF to ground), so the swing at the gates follows a MIM ratio and not the gate capacitance. The bleed takes about 0.58 mA of the transconductor's 0.67 mA, and an IF common-mode loop sets how much. It senses the IF common mode through 120 kohm a side, compares it with VSET, which a divider holds at 0.74 of VDD, and drives the bleed as a current mirror: a second stage pulls a current out of a PMOS diode that is 1/25 of the bleed. The load drop is therefore 0.26 of VDD whatever the resistor corner, and the quad's current follows the load. The quad's gate bias LB is two diodes fed from VDD. The loop's dominant pole is a 7.3 pF MIM on the first stage's output. The IF noise bandwidth that the model uses comes from an AC run of the mixer at the same corner (if_band.sp), 93 MHz at tt in `signoff sim` of the chain at tt on the mixer before the loop's last sizing (the loop is not on the IF's differential path).
 

@@ -1,45 +1,55 @@
 # Balun
 
-The input stage M1 drives its signal current into node X, the source of the common-gate device M3. M2 takes X through CM onto its gate and inverts it onto node Y, the source of the second common-gate device M4. Cc1 carries Y to the gate of M3 and Cc2 carries X to the gate of M4, so M3 conducts gm3 (vY - vX) and M4 conducts gm4 (vX - vY). With gm3 equal to gm4 the two output currents are equal and opposite whatever the ratio of vY to vX, and equal loads RL1 and RL2 turn them into balanced voltages. The body effect of M3 and M4 adds a term that cancels only when Y swings as far as X, which is why M2 has about twice the gm of M3. That term is small: at tt the outputs stay within 0.01 dB of each other while Y is 2.9 dB below X.
+The input stage M1 drives its signal current into node X, the source of the common-gate device M3. M2 takes X through CM onto its gate and inverts it onto node Y, the source of the second common-gate device M4. Cc1 carries Y to the gate of M3 and Cc2 carries X to the gate of M4, so M3 conducts gm3 (vY - vX) and M4 conducts gm4 (vX - vY). With gm3 equal to gm4 the two output currents are equal and opposite whatever the ratio of vY to vX, and equal loads RL1 and RL2 turn them into balanced voltages.
 
-So the nominal balance rests on gm3 against gm4, and those follow the bias currents of M3 and M4. Each common-gate device carries what is left of its input device's current after the bleed resistors RBX and RBY, which take about half of it:
+The body effect and the output conductance of M3 and M4 add a term to that, which cancels only when Y swings as far as X. With vY = -a vX it shrinks OUTP against OUTN by about (1 - a)(gmb + gds)/((1 + a) gm), and gmb + gds is 0.13 to 0.18 of gm over the corners. Y carries about 110 fF of wiring on the drawn core besides the drain of M2, so M2 needs far more than twice the gm of M4 to make a reach 1. M2 therefore has 64 fingers where M1 has 48, and at tt its gm is 2.85 times that of M4 and Y swings 0.72 of X (extracted core).
+
+Each common-gate device carries what is left of its input device's current after the bleed resistors RBX and RBY:
 
     I3 = I1 - I(RBX)        I4 = I2 - I(RBY)
 
-RBY is 3% stronger than RBX. On the schematic alone that made M3 and M4 carry the same current (1.12 and 1.13 mA at tt) with M2 running slightly above M1. The drawn core needs M2 a little lower, so RS2 is now 10% longer than RS (see below), and at tt the DC drop is 84 mV on RL1 and 76 mV on RL2 (operating point of the balun deck on the extracted core of commit 95ed140).
+M1 and M2 share one gate node, and RS2 (39 ohm) degenerates M2's 64 fingers a little more than RS does M1's 48, so M2 carries 2.46 mA at tt against 2.18 mA in M1. RBY is 6.95 um long against 9 um for RBX and takes the difference, so M3 and M4 carry 1.07 and 1.04 mA at tt (operating point of the balun deck on the extracted core).
+
+## Balance with a bias that follows temperature
+
+IBIAS is 28 uA flat plus 20.5 uA PTAT, so M1 and M2 carry 26% more current at 125 C than at -40 C. The bleeds follow VGS3 + 10 mV over an rppd, which hardly moves with temperature. The common-gate current is the difference of the two and swings far more: 0.57 mA at ss_cold_bcs and 1.56 mA at ff_hot_lv_wcs. That moves gm, gds and a together, and the balance follows them wherever a is well under 1.
+
+With M2 as a copy of M1, a was 0.49 to 0.82 over the ten points, and the imbalance ran from +0.354 dB at ss_cold_bcs to -0.243 dB at ff_hot_lv, signed as in the table below (`signoff sim` of the balun deck at the ten points, commit f3a169f, extracted core). The larger M2 raises a to 0.57 to 0.94 and leaves about a third of that drift.
+
+M2 and M3 still run at different current densities (15 and 27 uA/um at tt), and their gm ratio moves from 2.3 to 4.2 over the ten points. Bringing the two to one density made the balance worse, either by widening M3 and M4 or by bleeding more of their current, as the failure notes record.
 
 ## Balance of the drawn core
 
-The extracted core carries wiring that the schematic does not have. Before the trims below, the balun deck on the extracted core gave 5.3 to 8.8 deg and 0.06 to 0.54 dB over the four corners and the six crossings of the ranges (the two commands below, on commit a03f70d). Scratch runs of the same decks with groups of extracted capacitors removed showed where it comes from. The coupling of X to OUTN (11.6 fF, inside M3) and of Y to OUTP (11.8 fF, inside M4) is equal in the drawing but not in effect, because X and Y do not swing alike, and it accounts for about 0.16 dB at tt. The wiring of G3 and G4 adds 1.4 deg and that of the outputs 1.0 deg at tt. Equal wiring on X and Y alone would not have been enough: with every extracted wire removed the extracted devices still gave 5.2 deg at ff_hot_lv_wcs and a spread of 0.33 dB over the corners, because the kit's RF model of the one-finger instances differs from the schematic's devices.
+The extracted core carries wiring that the schematic does not have. The coupling of X to OUTN (11.5 fF, inside M3) and of Y to OUTP (11.8 fF, inside M4) is equal in the drawing but not in effect, because X and Y do not swing alike. The wiring of G3, G4 and the outputs adds about 1 deg each at tt, and the kit's RF model of the one-finger instances differs from the schematic's devices. The balun is trimmed for the drawing, and every trim is drawn in the core as well:
 
-We therefore trim the balun for the drawing. Three changes in the schematic are drawn in the core as well:
-
-| Device | Change | What it does |
+| Device | Size | What it does |
 |---|---|---|
-| CP | new cap_cmim, 4.5 by 4.5 um (31 fF), OUTN to VSS, bottom plate on VSS | delays OUTN, which takes the phase error from 6 to 9 deg down to 0.4 to 4.8 deg |
-| RS2 | 2.75 um long, 10% over RS | lowers M2's current, which pulls the imbalance down more with slow transistors than with fast ones |
-| RL2 | 10.01 um wide and 2.545 um long, about 2% under RL1 | centres the imbalance over the corners |
+| M2 | 64 fingers of 2.5 um (160 um), drawn as two halves of 32 | raises a, so the balance follows the bias far less |
+| RBY | 4 by 6.95 um | takes the current that M2 carries over M1, so M3 and M4 run within 2% at tt |
+| RS2 | 20 by 2.7 um (39 ohm) | sets M2's current; the split between I3 and I4 that it leaves pulls the imbalance down more at low common-gate current |
+| CP | cap_cmim, 4.5 by 4.5 um (31 fF), OUTN to VSS, bottom plate on VSS | delays OUTN, the phase trim |
+| RL1, RL2 | 10 by 2.68 um (77 ohm) and 10.06 by 2.51 um (72 ohm) | centre the imbalance over the ten points at about the old load |
 
-CP also raises the imbalance by about 0.09 dB for every 10 fF. We first took that back with a 10% longer RBX, but the bleed currents follow the sheet resistance of rppd, so that trim was about 0.2 dB stronger at the bcs passive corners than at wcs and ss_hot stayed at 0.21 dB. RS2 moves the imbalance by nearly the same amount at both passive corners, and what is left over the ten corners is a spread of about 0.29 dB between slow and fast transistors. RL2 centres it. A 5 nm step of its length moves every corner by about 0.03 dB, so the last step was taken on its width (10.01 um).
+A 1% step of RL2 moves every point by about 0.075 dB. RS2 and RBY were set first by a search over the ten points with RL2 held equal to RL1, since together they set the spread, and RL2 then took out the centre. Layout lengths snap to 0.01 um (RL2 was once drawn 2.545 um and extracted as 2.55 um), so the last step is taken on a width.
 
-The schematic alone is no longer balanced, because it has no wiring for the trims to cancel (-0.29 dB and 0.4 deg at ss_hot). Balance is judged on the extracted core.
+The schematic alone is not balanced, because it has no wiring for the trims to cancel. Balance is judged on the extracted core.
 
-Runs on commit 95ed140, extracted core: `signoff sim signoff/rivtoll.toml balun --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3` and `signoff sim benches/crossings.toml balun --corner ss_cold_hv,ff_hot_lv,ff_cold_wcs,ff_hot_lv_wcs,ss_hot_bcs,ss_cold_bcs --samples 0 -j 3`. The figures are signed: OUTP over OUTN, and the phase of OUTP against -OUTN (positive where OUTP leads). The bench prints their magnitudes.
+Runs on commit e0fbc03, extracted core: `signoff sim signoff/rivtoll.toml balun --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs --samples 0 -j 3` and `signoff sim benches/crossings.toml balun --corner ss_cold_hv,ff_hot_lv,ff_cold_wcs,ff_hot_lv_wcs,ss_hot_bcs,ss_cold_bcs --samples 0 -j 3`. The figures are signed: OUTP over OUTN, and the phase of OUTP against -OUTN (positive where OUTP leads). The bench prints their magnitudes. The figures of commit f3a169f, before the change, are given beside them.
 
-| Corner | Imbalance | Phase error |
-|---|---|---|
-| tt | -0.010 dB | -2.33 deg |
-| ss_hot | +0.148 dB | -3.40 deg |
-| ss_cold | +0.126 dB | -1.06 deg |
-| ff_cold | -0.088 dB | -2.01 deg |
-| ss_cold_hv | +0.101 dB | -0.41 deg |
-| ff_hot_lv | -0.142 dB | -4.80 deg |
-| ff_cold_wcs | -0.028 dB | -1.13 deg |
-| ff_hot_lv_wcs | -0.076 dB | -3.91 deg |
-| ss_hot_bcs | +0.125 dB | -4.34 deg |
-| ss_cold_bcs | +0.117 dB | -1.81 deg |
+| Point | Imbalance | Phase error | a = vY / -vX | I3, I4 | Before: imbalance, phase |
+|---|---|---|---|---|---|
+| tt | +0.014 dB | -0.29 deg | 0.72 | 1.068, 1.036 mA | +0.021 dB, -2.41 deg |
+| ss_hot | +0.100 dB | -0.70 deg | 0.63 | 1.287, 1.272 mA | +0.033 dB, -2.99 deg |
+| ss_cold | +0.093 dB | +0.91 deg | 0.84 | 0.760, 0.696 mA | +0.310 dB, -1.29 deg |
+| ff_cold | -0.021 dB | -0.34 deg | 0.78 | 0.908, 0.868 mA | +0.062 dB, -2.36 deg |
+| ss_hot_bcs | +0.006 dB | -1.76 deg | 0.67 | 1.101, 1.085 mA | -0.013 dB, -3.92 deg |
+| ss_cold_hv | +0.059 dB | +1.48 deg | 0.85 | 0.875, 0.807 mA | +0.248 dB, -0.66 deg |
+| ff_hot_lv | -0.101 dB | -2.13 deg | 0.58 | 1.400, 1.423 mA | -0.243 dB, -4.30 deg |
+| ff_cold_wcs | +0.097 dB | +0.68 deg | 0.73 | 1.087, 1.051 mA | +0.098 dB, -1.51 deg |
+| ff_hot_lv_wcs | +0.005 dB | -1.15 deg | 0.57 | 1.564, 1.583 mA | -0.164 dB, -3.44 deg |
+| ss_cold_bcs | -0.059 dB | +0.15 deg | 0.94 | 0.568, 0.500 mA | +0.354 dB, -1.86 deg |
 
-Every corner is within 5 deg and 0.15 dB, but with little margin at ss_hot (0.148 dB) and ff_hot_lv (0.142 dB and 4.80 deg). A change to the drawing that moves either output by 1 fF must be checked at these two first.
+Every point is within 0.101 dB and 2.13 deg, against the 0.15 dB and 5 deg that the drawing is held to. A change to the drawing that moves either output by 1 fF must be checked at ss_hot and ff_hot_lv first, which sit at the two ends of the spread.
 
 ## What sets the balance over mismatch
 
@@ -55,7 +65,7 @@ The degeneration costs M1 and M2 about 80 mV of VDS. We took 40 mV of it back by
 
 Each figure comes from the schematic. The mismatch libraries are off (mos_tt, res_typ), and each MOS gets in turn a 1 mV DC source in series with its gate and then 2 nm more gate length. Each resistor gets 1% more resistance (1% less width). The change of the signed imbalance (OUTP over OUTN) is scaled by that device's sigma, from the PDK's mismatch library for the MOS and from 500 copies of the resistor under res_typ_mismatch. A pair's contribution is the root sum of squares of its two devices.
 
-Run: `python3 tools/balun_mismatch.py --corner tt` on the schematics of commit 9730242.
+Run: `python3 tools/balun_mismatch.py --corner tt` on the schematics of commit 9730242, when M2 was still a copy of M1. It has not been run again on the 64-finger M2.
 
 | Pair | Parameter | Sensitivity | Sigma | Contribution |
 |---|---|---|---|---|
@@ -74,26 +84,33 @@ The same run on the first cut (commit 2900664, no RS) gave 0.148 dB for the VTH 
 
 ## Mismatch on both netlists
 
-The extracted core holds M1 and M2 as 48 one-finger instances, and the kit draws its 2 nm gate-length offset once for every instance whatever its area. On the extracted netlist that term, the largest of the table above, therefore averages over 48 draws, while the schematic draws it once for the whole device. The two netlists give different spreads for the same silicon, so we record both. The corners are ss_hot and ff_hot_lv, the crossing with the largest phase error of the extracted runs.
+The extracted core holds M1 and M2 as 48 and 64 one-finger instances, and the kit draws its 2 nm gate-length offset once for every instance whatever its area. On the extracted netlist that term, the largest of the table above, therefore averages over the fingers, while the schematic draws it once for the whole device. The two netlists give different spreads for the same silicon, so we record both. The corners are ss_hot and ss_cold_bcs, the crossing where the common-gate devices carry least current and a current error of M1 against M2 weighs most in I3 against I4.
 
-Every record below is 300 fixed-seed samples on commit 95ed140, made with `signoff sim CONFIG balun --corner C --samples 300 -j 3 --out build/mc-NAME` (CONFIG is signoff/rivtoll.toml for ss_hot and benches/crossings.toml for ff_hot_lv, and `--schematic` is added for the schematic) and read with `python3 tools/balun_samples.py build/mc-NAME`. One record took 106 s on 3 ngspice runs at a time, about 1 s of one thread a sample. The figures are signed as in the table above, and the worst is the sample farthest from zero.
+Every record below is 300 samples with seed 17 on commit e0fbc03, made with `signoff sim CONFIG balun --corner C --samples 300 --seed 17 -j 3 --out build/mc-NAME` (CONFIG is signoff/rivtoll.toml for ss_hot and benches/crossings.toml for ss_cold_bcs, and `--schematic` is added for the schematic) and read with `python3 tools/balun_samples.py build/mc-NAME`. One record took about 2 minutes on 3 ngspice runs at a time. The figures are signed as in the balance table, and the worst is the sample farthest from zero.
 
 | Corner | Netlist | Imbalance mean | Sigma | Worst (sample) | Phase mean | Sigma | Worst (sample) |
 |---|---|---|---|---|---|---|---|
-| ss_hot | extracted | +0.143 dB | 0.089 dB | +0.460 dB (100) | -3.40 deg | 0.238 deg | -4.04 deg (123) |
-| ss_hot | schematic | -0.279 dB | 0.141 dB | -0.713 dB (294) | +0.43 deg | 0.261 deg | +1.13 deg (3) |
-| ff_hot_lv | extracted | -0.147 dB | 0.088 dB | -0.446 dB (72) | -4.80 deg | 0.236 deg | -5.38 deg (123) |
-| ff_hot_lv | schematic | -0.442 dB | 0.142 dB | -0.882 dB (294) | -1.18 deg | 0.251 deg | -2.04 deg (121) |
+| ss_hot | extracted | +0.099 dB | 0.073 dB | +0.305 dB (170077) | -0.71 deg | 0.219 deg | -1.30 deg (170184) |
+| ss_hot | schematic | -0.279 dB | 0.133 dB | -0.602 dB (170152) | +2.23 deg | 0.246 deg | +2.79 deg (170151) |
+| ss_cold_bcs | extracted | -0.063 dB | 0.159 dB | -0.494 dB (170083) | +0.13 deg | 0.207 deg | +0.78 deg (170128) |
+| ss_cold_bcs | schematic | -0.709 dB | 0.367 dB | -1.704 dB (170049) | +1.94 deg | 0.387 deg | +3.18 deg (170071) |
 
-The extracted sigma of the imbalance is about 60% of the schematic's, as the averaged length term predicts, while the phase spread is nearly the same on both, since it rests less on M1 against M2.
+The extracted sigma of the imbalance is about 45% to 55% of the schematic's, as the averaged length term predicts. At ss_cold_bcs M3 and M4 carry about 0.5 mA of the 1.8 and 2.1 mA in M1 and M2, so a current error between M1 and M2 comes out about four times as large in I3 against I4, and the spread is 2.8 times that at ss_hot on the schematic.
 
-The figure we quote for a part is the conservative one: the extracted nominal balance (the balance table above) plus three sigmas of the schematic's spread. That is 0.148 + 3 x 0.141 = 0.571 dB and 3.40 + 3 x 0.261 = 4.18 deg at ss_hot, and 0.142 + 3 x 0.142 = 0.568 dB and 4.80 + 3 x 0.251 = 5.55 deg at ff_hot_lv, against the specification's 1 dB and 10 deg.
+The figure we quote for a part is the conservative one: the extracted nominal balance (the balance table above) plus three sigmas of the schematic's spread.
+
+| Corner | Imbalance, extracted nominal plus 3 sigma of the schematic | Phase error, the same |
+|---|---|---|
+| ss_hot | 0.100 + 3 x 0.133 = 0.499 dB | 0.70 + 3 x 0.246 = 1.44 deg |
+| ss_cold_bcs | 0.059 + 3 x 0.367 = 1.160 dB | 0.15 + 3 x 0.387 = 1.31 deg |
+
+The phase is well within the specification's 10 deg. The imbalance at ss_cold_bcs is not within its 1 dB: the conservative figure misses by 0.16 dB, while the extracted record's worst sample is 0.494 dB. The 30-sample rows in CI run at tt only, so this miss shows in no CI row.
 
 ## Results
 
 Mismatch runs are `signoff sim signoff/rivtoll.toml balun --corner CORNER -j 2`, which adds the 30 fixed-seed samples, and the same with `--samples 300`. The sigma and the mean are those of the signed imbalance over 300 samples, read from the run folders.
 
-| Figure | First cut (2900664) | Now (9730242) |
+| Figure | First cut (2900664) | Commit 9730242 |
 |---|---|---|
 | Imbalance, no mismatch, tt | 0.001 dB | 0.004 dB |
 | Worst of 30 samples, tt | 1.13 dB (sample 15) | 0.59 dB (sample 15) |
@@ -110,14 +127,7 @@ Mismatch runs are `signoff sim signoff/rivtoll.toml balun --corner CORNER -j 2`,
 
 Sample 15 is the worst of the 30 at three corners, with a large length draw on M1. Note that these figures are for the schematic with estimated wire loads. Any asymmetry that the drawn core adds between the X and Y paths shifts the whole distribution.
 
-The figure we quote for mismatch adds the schematic's spread to the extracted nominal offset: the extracted run without mismatch plus three times the schematic's sigma. The extracted nominal holds the wiring and the trims, which the schematic lacks, and the schematic's sigma keeps the gate-length offset of M1 and M2 as one draw a device. Silicon has no reason to average that offset over the fingers of one device, so the extracted sigma is likely optimistic. Records and runs are those of the mismatch section (commit 95ed140).
-
-| Corner | Imbalance, extracted nominal plus 3 sigma of the schematic | Phase error, the same |
-|---|---|---|
-| ss_hot | 0.148 + 3 x 0.141 = 0.571 dB | 3.40 + 3 x 0.261 = 4.18 deg |
-| ff_hot_lv | 0.142 + 3 x 0.142 = 0.568 dB | 4.80 + 3 x 0.251 = 5.55 deg |
-
-Both are within the rows of 1 dB and 10 deg. Note that the phase at ff_hot_lv is over 5 deg once mismatch is counted, and that the 5 deg and 0.15 dB of the drawn core hold for the nominal runs only.
+The figure we quote for mismatch adds the schematic's spread to the extracted nominal offset, as the mismatch section does. The extracted nominal holds the wiring and the trims, which the schematic lacks, and the schematic's sigma keeps the gate-length offset of M1 and M2 as one draw a device. Silicon has no reason to average that offset over the fingers of one device, so the extracted sigma is likely optimistic.
 
 ## Options we did not take
 

@@ -161,3 +161,16 @@ With the PTAT share the extracted balun's imbalance grew from 0.125 to 0.310 dB 
 ## Mixer stack at fast, hot and 1.08 V
 
 At ff_hot_lv_wcs the mixer transconductor keeps 27.3 mV with the LO 2 dB low and the quad 35.4 mV with the LO 2 dB high (make crossings, commit 1fd820a). The PTAT share puts 10% more current through the transconductor's degeneration at 125 C and about 1.5 dB more tank swing into the mixer, and the quad's sources ride about 60 mV higher with the LO 2 dB high than 2 dB low. The two ends share one stack, so together they are about 37 mV short. Operating points of the mixer at the ten corners with part of the set point divider's lower resistor in rsil (13.9 kohm of 28.5 kohm, rsil rising 31% from 27 to 125 C where rppd rises 2%) give a load drop of 0.237 of VDD at 125 C and 0.282 at -40 C, which would give the quad about 25 mV at 125 C and the cold linear range more drop. The transconductor needs LB to rise at 125 C as well, and LB from one diode over rppd and rsil moved by 80 mV over temperature and sat 100 mV low, so neither went in.
+
+## Balun at one current density
+
+Three ways of bringing M2 and M3 to one current density were tried on the extracted core, each with RS2, RBY and CP searched again over the ten points of the balun deck (scratch copies of the extracted netlist of commit f3a169f with the device sizes edited, `signoff sim` of the balun deck). None met 0.15 dB and 5 deg with the chain's gain kept.
+- M3 and M4 widened to 60 um (7.5 um fingers), 18.0 and 19.3 uA/um for M2 and M3 at tt. With the old trims the imbalance ran from -0.451 to +0.317 dB and the phase error reached 6.8 deg. The best settings gave a spread of 0.26 dB at 7.1 deg or 0.38 dB at 6.4 deg, and a 75 fF CP took the phase to 4.1 deg but the spread to 0.45 dB.
+- M2 at 64 fingers and M3 and M4 at 58 um: spread 0.42 dB and 5.9 deg at best.
+- M3 and M4 kept at 40 um and both bleeds at 6.5 um, so M3 runs near M2's density (18.9 and 18.7 uA/um at tt before the search): spread 0.236 dB and 4.06 deg after the search, but the balun's output fell 1.2 dB at ss_hot_bcs and 3.7 dB at ss_cold_bcs, where M4 kept 0.17 mA, against a chain margin of 0.27 dB. The chain was not run on it.
+
+The drift does not come from the density. The bleeds follow VGS over an rppd while IBIAS is partly PTAT, so the common-gate current varies by 2.7 times over the ten points, and the body effect and output conductance of M3 and M4 unbalance the outputs in proportion to 1 - a, where a is the swing of Y over that of X (0.49 to 0.82 on the drawn core). A wider M3 lowers a further. M2 now has 64 fingers with its extra current bled through a shorter RBY, a is 0.57 to 0.94, and the ten points are within 0.101 dB and 2.13 deg (balun page, commit e0fbc03).
+
+## Drawn core shorted by the wider lower row
+
+With M2 at 32 fingers a half, the lower row moved outward and the drops of CP and of CM's bottom plate collided with the row's drops in the script's own check. CP moved to x = -52 overlapped Cc1 and shorted OUTN and VSS onto G3 and Y (61 deg of phase error at tt, and LVS listed the merged nets), and at x = -42 its plate touched CB and shorted RFG to VSS, which extraction refused (`signoff sim` of the balun deck at tt and `signoff run signoff/rf_core.toml --only lvs,drc`). CP now sits at x = -45, 3.5 um from CB and 5.6 um from Cc1, and CM's X tab at +21 um. DRC and LVS pass.

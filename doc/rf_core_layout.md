@@ -18,17 +18,17 @@ The core is 55,300 um² (329 by 168 um) and symmetric about x = 0, the axis of t
 
 Each terminal is led straight down to its own horizontal Metal4 track in the channel. The lower row drops on Metal3 and the upper row on Metal5, so the two never cross on one layer. A device on the right of the axis is wired as the mirror image of its partner on the left, so the drops of M1A and M1B, M3A and M3B, RL1 and RL2, and the gate and bias taps are mirror images too. The MIM plates are led up to the channel from tabs at mirrored offsets. The tracks of internal nets end at their outermost drop, and only the eight ports run on to the left edge, where they are labelled on Metal4.
 
-X and Y do not come out as exact mirror images, because the schematic hangs more on X than on Y: X reaches CM (its bottom plate) and Cc2, and Y only Cc1. OUTP and OUTN run on neighbouring tracks, and OUTN runs on to CP, the balun's phase trim (31 fF, bottom plate on VSS), which has no partner on the right. The balun page explains the trim and why RL2 and RS2 are no longer copies of RL1 and RS.
+X and Y do not come out as exact mirror images, because the schematic hangs more on X than on Y: X reaches CM (its bottom plate) and Cc2, and Y only Cc1. OUTP and OUTN run on neighbouring tracks, and OUTN runs on to CP, the balun's phase trim (31 fF, bottom plate on VSS), which has no partner on the right. CP sits at x = -45 um, where its two tabs clear the drops of MR, 3.5 um from CB and 5.6 um from Cc1, and CM's X tab sits at +21 um, clear of the outer drop of the wider M2. The balun page explains the trims and why M2, RBY, RS2 and RL2 are not copies of M1, RBX, RS and RL1.
 
 ## Matching
 
 | Devices | How they are matched |
 |---|---|
-| M1, M2 | each split into two halves of 24 fingers, common-centroid as M1A M2A, M2B M1B in the lower row |
+| M1, M2 | split into halves of 24 (M1) and 32 (M2) fingers, placed as M1A M2A, M2B M1B in the lower row, so both centroids sit on the axis |
 | M3, M4 | each split into two halves of 4 fingers, common-centroid as M3A M4A, M4B M3B in the upper row |
-| RL1, RL2 | side by side at the axis, with RBX and RBY mirrored next to them and a dummy rppd (4 by 9 um, both ends on VSS) at each end of the group; RL2 is about 2% under RL1 by design |
+| RL1, RL2 | side by side at the axis, with RBX and RBY mirrored next to them and a dummy rppd (4 by 9 um, both ends on VSS) at each end of the group; RL1 is 77 ohm and RL2 72 ohm, and RBY 6.95 um against 9 um for RBX, by design |
 | MR, MR2 and RSR, RSR2 | mirrored pairs in the lower row |
-| RS, RS2 | mirrored in the lower row; RS2 is 10% longer by design |
+| RS, RS2 | mirrored in the lower row; RS2 is 8% longer by design |
 | Cc1, Cc2 | mirrored about the axis, tabs at mirrored offsets |
 | CS, CS2 | mirrored about the axis |
 
@@ -38,17 +38,17 @@ Two rules of the drawing matter for the balance. The drain and the source of eac
 
 ## Extracted wiring capacitance
 
-From `signoff extract signoff/rf_core.toml rf_core` (Magic, capacitance only) at commit 95ed140, summed over the Cw elements of build/extracted/rf_core.spice. The figures include the metal of the generator cells, such as the finger strips of M1 and M2, and leave out the MIM devices themselves.
+From `signoff extract signoff/rf_core.toml rf_core` (Magic, capacitance only) at commit e0fbc03, summed over the Cw elements of build/extracted/rf_core.spice. The figures include the metal of the generator cells, such as the finger strips of M1 and M2, and leave out the MIM devices themselves.
 
 | Net | Total | To VSS | Largest couplings |
 |---|---|---|---|
-| X | 129.0 fF | 72.1 fF | SM 24.4 fF (M1 fingers), OUTN 11.6 fF (M3) |
-| Y | 104.4 fF | 50.6 fF | SM2 23.2 fF (M2 fingers), OUTP 11.8 fF (M4) |
-| OUTP | 40.8 fF | 9.6 fF | Y 11.8 fF |
-| OUTN | 44.2 fF | 14.5 fF | X 11.6 fF |
-| G1 (M1 gate) | 45.7 fF | 26.7 fF | |
+| X | 129.3 fF | 72.4 fF | SM 24.5 fF (M1 fingers), OUTN 11.5 fF (M3) |
+| Y | 112.8 fF | 50.7 fF | SM2 30.4 fF (M2 fingers), OUTP 11.8 fF (M4) |
+| OUTP | 40.5 fF | 9.8 fF | Y 11.8 fF |
+| OUTN | 43.8 fF | 14.0 fF | X 11.5 fF |
+| G1 (M1 gate) | 46.7 fF | 27.3 fF | |
 
-The whole core has 791 fF of wiring capacitance (the check's rf_core.wiring_fF, `signoff run signoff/rf_core.toml` on commit 95ed140).
+The whole core has 807 fF of wiring capacitance (the check's rf_core.wiring_fF, `signoff run signoff/rf_core.toml` on commit e0fbc03).
 
 ## Results
 
@@ -61,7 +61,7 @@ Every figure below is from commit 95ed140 on the extracted core. S11 and the rin
 | Balun imbalance | <= 0.15 dB for the drawing | 0.010 dB | 0.148 dB | 0.125 dB | 0.088 dB |
 | Balun phase error | <= 5 deg for the drawing | 2.33 deg | 3.40 deg | 1.06 deg | 2.02 deg |
 
-`signoff run signoff/rf_core.toml` (commit 95ed140) checks the core on its own: DRC clean in the kit's KLayout deck, LVS matched, and its balance from 50 ohm through the coils into the cascode stage's input (benches/rf_core_balance.sp), 0.051, 0.099 and 0.123 dB and 1.72, 2.63 and 1.53 deg at tt, ss_hot and ff_cold. Both planted faults of that configuration are caught by LVS: tests/faults/layout_cc1_on_x.patch leads the bottom plate of Cc1 to the X track, and tests/faults/balun_cc2_on_y.patch moves Cc2 to Y in the schematic only.
+`signoff run signoff/rf_core.toml` (commit e0fbc03, SIGNOFF PASS) checks the core on its own: DRC clean in the kit's KLayout deck, LVS matched, and its balance from 50 ohm through the coils into the cascode stage's input (benches/rf_core_balance.sp), 0.059, 0.012 and 0.082 dB and 0.05, 0.18 and 0.13 deg at tt, ss_hot and ff_cold. Both planted faults of that configuration are caught by LVS: tests/faults/layout_cc1_on_x.patch leads the bottom plate of Cc1 to the X track, and tests/faults/balun_cc2_on_y.patch moves Cc2 to Y in the schematic only.
 
 The match is what the layout costs most. On the schematic S11 is about -21 dB at tt, and the extracted gate wiring of M1 (G1) and the plates on S, RFG and SM took it to -8.7 dB with the schematic's Lg of 4.3 nH (commit 738aa26). Lg is 3.3 nH, tuned to the extracted core. CP on the balun's output moves S11 by at most 0.3 dB against the CI run of commit 43d2c7f.
 
