@@ -52,14 +52,15 @@ The whole core has 807 fF of wiring capacitance (the check's rf_core.wiring_fF, 
 
 ## Results
 
-Every figure below is from commit 95ed140 on the extracted core. S11 and the ringing come from `signoff sim signoff/rivtoll.toml s11 stability --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3`, and the balun from the runs that the balun page names, where the six crossings are listed as well.
+Every figure below is from commit e0fbc03 on the extracted core. S11, the ringing and the power come from `signoff sim signoff/rivtoll.toml s11 stability power --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs --samples 0 -j 2`, and the balun from the runs that the balun page names, where the six crossings are listed as well.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| S11 at 5.8 GHz | <= -7 dB | -22.96 dB | -23.43 dB | -21.60 dB | -21.68 dB |
-| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0013 | 0.0017 | 0.0018 | 0.0015 |
-| Balun imbalance | <= 0.15 dB for the drawing | 0.010 dB | 0.148 dB | 0.125 dB | 0.088 dB |
-| Balun phase error | <= 5 deg for the drawing | 2.33 deg | 3.40 deg | 1.06 deg | 2.02 deg |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| S11 at 5.8 GHz | <= -7 dB | -22.79 dB | -22.21 dB | -22.97 dB | -22.26 dB | -20.78 dB |
+| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0013 | 0.0016 | 0.0020 | 0.0013 | 0.0012 |
+| Supply power at 1.2 V | <= 18 mW at tt | 10.09 mW | | | | |
+| Balun imbalance | <= 0.15 dB for the drawing | 0.014 dB | 0.100 dB | 0.093 dB | 0.021 dB | 0.006 dB |
+| Balun phase error | <= 5 deg for the drawing | 0.29 deg | 0.70 deg | 0.91 deg | 0.34 deg | 1.76 deg |
 
 `signoff run signoff/rf_core.toml` (commit e0fbc03, SIGNOFF PASS) checks the core on its own: DRC clean in the kit's KLayout deck, LVS matched, and its balance from 50 ohm through the coils into the cascode stage's input (benches/rf_core_balance.sp), 0.059, 0.012 and 0.082 dB and 0.05, 0.18 and 0.13 deg at tt, ss_hot and ff_cold. Both planted faults of that configuration are caught by LVS: tests/faults/layout_cc1_on_x.patch leads the bottom plate of Cc1 to the X track, and tests/faults/balun_cc2_on_y.patch moves Cc2 to Y in the schematic only.
 
