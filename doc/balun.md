@@ -104,7 +104,7 @@ The figure we quote for a part is the conservative one: the extracted nominal ba
 | ss_hot | 0.100 + 3 x 0.133 = 0.499 dB | 0.70 + 3 x 0.246 = 1.44 deg |
 | ss_cold_bcs | 0.059 + 3 x 0.367 = 1.160 dB | 0.15 + 3 x 0.387 = 1.31 deg |
 
-The phase is well within the specification's 10 deg. The imbalance at ss_cold_bcs is not within its 1 dB: the conservative figure misses by 0.16 dB, while the extracted record's worst sample is 0.494 dB. The 30-sample rows in CI run at tt only, so this miss shows in no CI row.
+The phase is well within the specification's 10 deg. The imbalance at ss_cold_bcs is not within its 1 dB: the conservative figure misses by 0.16 dB, while the extracted record's worst sample is 0.494 dB. The 30-sample rows in CI run at tt only, so this miss shows in no CI row. The same schematic record on commit f3a169f, before the change, gave a sigma of 0.352 dB at ss_cold_bcs with a nominal of 0.354 dB extracted, 1.41 dB by the same sum, so the miss is older than the 64-finger M2 and now smaller.
 
 ## Results
 

@@ -174,3 +174,7 @@ The drift does not come from the density. The bleeds follow VGS over an rppd whi
 ## Drawn core shorted by the wider lower row
 
 With M2 at 32 fingers a half, the lower row moved outward and the drops of CP and of CM's bottom plate collided with the row's drops in the script's own check. CP moved to x = -52 overlapped Cc1 and shorted OUTN and VSS onto G3 and Y (61 deg of phase error at tt, and LVS listed the merged nets), and at x = -42 its plate touched CB and shorted RFG to VSS, which extraction refused (`signoff sim` of the balun deck at tt and `signoff run signoff/rf_core.toml --only lvs,drc`). CP now sits at x = -45, 3.5 um from CB and 5.6 um from Cc1, and CM's X tab at +21 um. DRC and LVS pass.
+
+## Balun mismatch at ss_cold_bcs
+
+The conservative mismatch figure at ss_cold_bcs, the extracted nominal plus three sigmas of the schematic's 300 samples, is 0.059 + 3 x 0.367 = 1.160 dB against the specification's 1 dB (seed 17, commit e0fbc03, balun page). M3 and M4 carry about 0.5 mA there of the 1.8 and 2.1 mA in M1 and M2, so a current error of M1 against M2 comes out about four times as large in I3 against I4. On commit f3a169f the same sum gave 1.41 dB. It is not fixed: a smaller bleed share would cut the gain from the current error, but M3 and M4 would then need more current or width, which the attempts at one current density show costs the balance. The extracted record's worst sample is 0.494 dB, and CI's 30-sample row runs at tt only.
