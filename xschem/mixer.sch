@@ -42,38 +42,38 @@ C {lab_pin.sym} 1980 0 0 0 {name=l14 lab=GMN}
 C {lab_pin.sym} 2020 30 0 0 {name=l15 lab=DSN}
 C {lab_pin.sym} 2020 0 0 0 {name=l16 lab=VSS}
 T {15 units of M14, 0.67 mA} 2040 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R3 w=7.5u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R3 w=7.5u l=2.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l17 lab=DSP}
 C {lab_pin.sym} 0 330 0 0 {name=l18 lab=VSS}
-T {15 units of R9, 115 ohm} 40 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R4 w=7.5u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {15 units of R9, 92 ohm, 20 mV less drop under M1 at 125 C} 40 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R4 w=7.5u l=2.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l19 lab=DSN}
 C {lab_pin.sym} 400 330 0 0 {name=l20 lab=VSS}
-T {15 units of R9, 115 ohm} 440 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {15 units of R9, 92 ohm} 440 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M3 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l21 lab=IFP}
 C {lab_pin.sym} 780 300 0 0 {name=l22 lab=LGP}
 C {lab_pin.sym} 820 330 0 0 {name=l23 lab=QSP}
 C {lab_pin.sym} 820 300 0 0 {name=l24 lab=VSS}
-T {quad, vdsat 0.2 V at the LO peak} 840 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {quad, 24 um for a lower VGS, which lifts the quad sources for M1} 840 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l25 lab=IFN}
 C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=LGN}
 C {lab_pin.sym} 1220 330 0 0 {name=l27 lab=QSP}
 C {lab_pin.sym} 1220 300 0 0 {name=l28 lab=VSS}
-T {quad, vdsat 0.2 V at the LO peak} 1240 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M5 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {quad} 1240 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l29 lab=IFN}
 C {lab_pin.sym} 1580 300 0 0 {name=l30 lab=LGP}
 C {lab_pin.sym} 1620 330 0 0 {name=l31 lab=QSN}
 C {lab_pin.sym} 1620 300 0 0 {name=l32 lab=VSS}
-T {quad, vdsat 0.2 V at the LO peak} 1640 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {quad} 1640 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M6 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l33 lab=IFP}
 C {lab_pin.sym} 1980 300 0 0 {name=l34 lab=LGN}
 C {lab_pin.sym} 2020 330 0 0 {name=l35 lab=QSN}
 C {lab_pin.sym} 2020 300 0 0 {name=l36 lab=VSS}
-T {quad, vdsat 0.2 V at the LO peak} 2040 345 0 0 0.2 0.2 {}
+T {quad} 2040 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C3 model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l37 lab=LOP}
 C {lab_pin.sym} 0 630 0 0 {name=l38 lab=LGP}
@@ -124,24 +124,24 @@ C {lab_pin.sym} 1580 900 0 0 {name=l62 lab=IBGM}
 C {lab_pin.sym} 1620 930 0 0 {name=l63 lab=GRS}
 C {lab_pin.sym} 1620 900 0 0 {name=l64 lab=VSS}
 T {gm unit, 50 uA} 1640 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R9 w=0.5u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R9 w=0.5u l=2.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l65 lab=GRS}
 C {lab_pin.sym} 2000 930 0 0 {name=l66 lab=VSS}
-T {unit, 84 mV at 50 uA} 2040 945 0 0 0.2 0.2 {}
+T {unit, 69 mV at 50 uA} 2040 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M16 l=2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l89 lab=IBBL}
 C {lab_pin.sym} 380 1500 0 0 {name=l90 lab=IBBL}
 C {lab_pin.sym} 420 1530 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 420 1500 0 0 {name=l92 lab=VSS}
 T {IBBL diode, 16 fingers of M27's size} 440 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C7 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C7 model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l271 lab=LGP}
 C {lab_pin.sym} 0 2130 0 0 {name=l272 lab=VSS}
-T {shunt half of the LO divider, 150 fF, 0.2 V of LO at the gates} 40 2145 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 2100 0 0 {name=C8 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
+T {shunt half of the LO divider, 193 fF, less LO at the gates so the quad sources ride less over the LO range} 40 2145 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2100 0 0 {name=C8 model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 2070 0 0 {name=l273 lab=LGN}
 C {lab_pin.sym} 400 2130 0 0 {name=l274 lab=VSS}
-T {shunt half of the LO divider, 150 fF, 0.2 V of LO at the gates} 440 2145 0 0 0.2 0.2 {}
+T {shunt half of the LO divider, 193 fF} 440 2145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=R14 w=0.5u l=236u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 2070 0 0 {name=l275 lab=IFP}
 C {lab_pin.sym} 800 2130 0 0 {name=l276 lab=CM}
@@ -188,10 +188,10 @@ C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=R16 w=0.5u l=50u model=rppd body=VSS 
 C {lab_pin.sym} 1600 2370 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} 1600 2430 0 0 {name=l302 lab=LB}
 T {25k, feeds the LB diodes about 15 uA} 1640 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=R17 w=0.5u l=102.26u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=R17 w=0.5u l=19.97u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2370 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 2000 2430 0 0 {name=l304 lab=VSET}
-T {upper part of the set point divider, load drop 0.26 VDD} 2040 2445 0 0 0.2 0.2 {}
+T {upper part of the set point divider, 10.4k, load drop 0.26 VDD at 27 C} 2040 2445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=M28 l=0.8u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 0 {name=l305 lab=LB}
 C {lab_pin.sym} -20 2700 0 0 {name=l306 lab=LB}
@@ -204,10 +204,10 @@ C {lab_pin.sym} 380 2700 0 0 {name=l310 lab=LF}
 C {lab_pin.sym} 420 2730 0 0 {name=l311 lab=VSS}
 C {lab_pin.sym} 420 2700 0 0 {name=l312 lab=VSS}
 T {lower diode of LB} 440 2745 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 2700 0 0 {name=R18 w=0.5u l=291.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 2700 0 0 {name=R18 w=0.5u l=28.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 2670 0 0 {name=l313 lab=VSET}
-C {lab_pin.sym} 800 2730 0 0 {name=l314 lab=VSS}
-T {lower part of the set point divider, 148k, about 6 uA with the upper part} 840 2745 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 2730 0 0 {name=l314 lab=VSR}
+T {rppd half of the lower arm, 14.8k, about 30 uA through the divider} 840 2745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=M30 l=1u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2670 0 0 {name=l315 lab=VDD}
 C {lab_pin.sym} 1180 2700 0 0 {name=l316 lab=A}
@@ -232,3 +232,7 @@ C {lab_pin.sym} -20 3000 0 0 {name=l328 lab=BG}
 C {lab_pin.sym} 20 3030 0 0 {name=l329 lab=BG}
 C {lab_pin.sym} 20 3000 0 0 {name=l330 lab=VDD}
 T {bleed reference, one finger of M7 at a fifth of its width, so BG can go as low as the bleed needs} 40 3045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 400 3000 0 0 {name=R19 w=0.5u l=1077.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 2970 0 0 {name=l331 lab=VSR}
+C {lab_pin.sym} 400 3030 0 0 {name=l332 lab=VSS}
+T {rsil half of the lower arm, 14.8k. Its 3100 ppm/K against rppd's 170 lowers the drop at 125 C and raises it at -40 C} 440 3045 0 0 0.2 0.2 {}

@@ -161,3 +161,19 @@ With the PTAT share the extracted balun's imbalance grew from 0.125 to 0.310 dB 
 ## Mixer stack at fast, hot and 1.08 V
 
 At ff_hot_lv_wcs the mixer transconductor keeps 27.3 mV with the LO 2 dB low and the quad 35.4 mV with the LO 2 dB high (make crossings, commit 1fd820a). The PTAT share puts 10% more current through the transconductor's degeneration at 125 C and about 1.5 dB more tank swing into the mixer, and the quad's sources ride about 60 mV higher with the LO 2 dB high than 2 dB low. The two ends share one stack, so together they are about 37 mV short. Operating points of the mixer at the ten corners with part of the set point divider's lower resistor in rsil (13.9 kohm of 28.5 kohm, rsil rising 31% from 27 to 125 C where rppd rises 2%) give a load drop of 0.237 of VDD at 125 C and 0.282 at -40 C, which would give the quad about 25 mV at 125 C and the cold linear range more drop. The transconductor needs LB to rise at 125 C as well, and LB from one diode over rppd and rsil moved by 80 mV over temperature and sat 100 mV low, so neither went in.
+
+## Mixer stack with the set point alone
+
+The sum of the two margins, and not LB, decides the stack at ff_hot_lv_wcs: the transconductor M1 is short with the LO 2 dB low and the quad with the LO 2 dB high, and LB only moves room from one to the other. We first raised VSET alone, by 24 mV at 1.08 V (0.763 of VDD), in scratch runs of the mixer deck (mixer, detector, comparator and bias as schematics, driven at the tank nodes with the swing that the tank's AC gain gives at -31.5 dBm, margins read from 150 to 250 ns, tree of commit f3a169f with the mixer changed). M1 went from 28.7 to 36.6 mV with the LO low and the quad from 43.5 to 63.4 mV with the LO high, so the sum grew by 28 mV for 24 mV of IF common mode. These runs read the quad 6 to 8 mV higher than the headroom bench does (43.5 against 35.2 mV there). Closing the stack with the set point alone would need about 40 mV more VSET at 125 C, two thirds of the divider's lower arm in rsil, and the mixer's gain fell 0.3 dB at 125 C with the smaller drop, where ss_hot_bcs keeps only 0.27 dB over its 25 dB. It was not taken alone.
+
+## Trades inside the mixer stack
+
+In the same scratch runs at ff_hot_lv_wcs, a quad of 24 um in place of 16 um lowered the quad's VGS and lifted its sources: M1 gained 21 mV with the LO low and the quad lost 10 mV with the LO high, a sum of 11 mV. A shunt MIM of 193 fF in place of 150 fF in the LO divider gave the gates less LO and the quad sources less ride: M1 lost 10 mV, the quad gained 26 mV, a sum of 16 mV, and the mixer's gain fell 0.15 to 0.4 dB. Neither closes the stack alone.
+
+## Quad gate bias from one diode over rppd
+
+LB from one diode (3.5 um / 0.8 um) over a 31 kohm rppd, fed through R16 as before, was meant to lift the quad sources at 125 C. Operating points of the mixer deck with the LO stopped gave LB 34 mV higher at tt, 125 C and 29 mV lower at -40 C, as intended, but 87 mV higher at ff_hot_lv_wcs and 70 mV lower at ss_cold (tree of commit f3a169f with the mixer changed). LB then follows one threshold where the quad's VGS follows one, so the quad sources no longer fall at fast corners, and at ff_hot_lv_wcs the quad would lose the whole rise with the LO high. The two diodes stay.
+
+## Mixer stack with the set point and a smaller degeneration
+
+With half of the set point divider's lower arm in rsil (0.233 of VDD at 125 C with wcs passives) and R3, R4 and R9 shortened from 3 to 2.4 um (92 ohm), the scratch runs gave M1 52.7 mV with the LO low and the quad 52.6 mV with the LO high at ff_hot_lv_wcs. Counting the 6 to 8 mV by which these runs read the quad high, the quad is still short there, so the quad and the LO divider changes of the note above went in as well.
