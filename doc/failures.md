@@ -177,3 +177,7 @@ LB from one diode (3.5 um / 0.8 um) over a 31 kohm rppd, fed through R16 as befo
 ## Mixer stack with the set point and a smaller degeneration
 
 With half of the set point divider's lower arm in rsil (0.233 of VDD at 125 C with wcs passives) and R3, R4 and R9 shortened from 3 to 2.4 um (92 ohm), the scratch runs gave M1 52.7 mV with the LO low and the quad 52.6 mV with the LO high at ff_hot_lv_wcs. Counting the 6 to 8 mV by which these runs read the quad high, the quad is still short there, so the quad and the LO divider changes of the note above went in as well.
+
+## Mixer stack at the fast hot crossings, closed
+
+The four changes together (half of the set point divider's lower arm in rsil, R3, R4 and R9 at 2.4 um, a 24 um quad and a 193 fF LO shunt) give, in `signoff sim benches/crossings.toml headroom --corner ff_hot_lv_wcs,ff_hot_lv --samples 0` on the tree of this change with the extracted core, 62.5 mV for M1 with the LO 2 dB low and 60.1 mV for the quad with the LO 2 dB high at ff_hot_lv_wcs, and 61.6 mV for the quad with the LO 2 dB high at ff_hot_lv. The rows headroom, headroom_lo_range and headroom_shifted are 76.74, 59.60 and 76.64 mV at the two points. The smaller degeneration raises the mixer's gain about 0.5 dB at 125 C, so ss_hot_bcs gains rather than loses (25.79 dB, 25.24 dB with the LO 2 dB low), and the cold linear range pays for it: mixer_range at ss_cold_hv is 0.848 dB and 0.874 dB with the tank at +15% (0.754 and 0.774 dB before), from `signoff sim benches/crossings.toml chain --corner ss_hot_bcs,ss_cold_hv --samples 0`.
