@@ -178,3 +178,23 @@ With M2 at 32 fingers a half, the lower row moved outward and the drops of CP an
 ## Balun mismatch at ss_cold_bcs
 
 The conservative mismatch figure at ss_cold_bcs, the extracted nominal plus three sigmas of the schematic's 300 samples, is 0.059 + 3 x 0.367 = 1.160 dB against the specification's 1 dB (seed 17, commit e0fbc03, balun page). M3 and M4 carry about 0.5 mA there of the 1.8 and 2.1 mA in M1 and M2, so a current error of M1 against M2 comes out about four times as large in I3 against I4. On commit f3a169f the same sum gave 1.41 dB. It is not fixed: a smaller bleed share would cut the gain from the current error, but M3 and M4 would then need more current or width, which the attempts at one current density show costs the balance. The extracted record's worst sample is 0.494 dB, and CI's 30-sample row runs at tt only.
+
+## Mixer stack with the set point alone
+
+The sum of the two margins, and not LB, decides the stack at ff_hot_lv_wcs: the transconductor M1 is short with the LO 2 dB low and the quad with the LO 2 dB high, and LB only moves room from one to the other. We first raised VSET alone, by 24 mV at 1.08 V (0.763 of VDD), in scratch runs of the mixer deck (mixer, detector, comparator and bias as schematics, driven at the tank nodes with the swing that the tank's AC gain gives at -31.5 dBm, margins read from 150 to 250 ns, tree of commit f3a169f with the mixer changed). M1 went from 28.7 to 36.6 mV with the LO low and the quad from 43.5 to 63.4 mV with the LO high, so the sum grew by 28 mV for 24 mV of IF common mode. These runs read the quad 6 to 8 mV higher than the headroom bench does (43.5 against 35.2 mV there). Closing the stack with the set point alone would need about 40 mV more VSET at 125 C, two thirds of the divider's lower arm in rsil, and the mixer's gain fell 0.3 dB at 125 C with the smaller drop, where ss_hot_bcs keeps only 0.27 dB over its 25 dB. It was not taken alone.
+
+## Trades inside the mixer stack
+
+In the same scratch runs at ff_hot_lv_wcs, a quad of 24 um in place of 16 um lowered the quad's VGS and lifted its sources: M1 gained 21 mV with the LO low and the quad lost 10 mV with the LO high, a sum of 11 mV. A shunt MIM of 193 fF in place of 150 fF in the LO divider gave the gates less LO and the quad sources less ride: M1 lost 10 mV, the quad gained 26 mV, a sum of 16 mV, and the mixer's gain fell 0.15 to 0.4 dB. Neither closes the stack alone.
+
+## Quad gate bias from one diode over rppd
+
+LB from one diode (3.5 um / 0.8 um) over a 31 kohm rppd, fed through R16 as before, was meant to lift the quad sources at 125 C. Operating points of the mixer deck with the LO stopped gave LB 34 mV higher at tt, 125 C and 29 mV lower at -40 C, as intended, but 87 mV higher at ff_hot_lv_wcs and 70 mV lower at ss_cold (tree of commit f3a169f with the mixer changed). LB then follows one threshold where the quad's VGS follows one, so the quad sources no longer fall at fast corners, and at ff_hot_lv_wcs the quad would lose the whole rise with the LO high. The two diodes stay.
+
+## Mixer stack with the set point and a smaller degeneration
+
+With half of the set point divider's lower arm in rsil (0.233 of VDD at 125 C with wcs passives) and R3, R4 and R9 shortened from 3 to 2.4 um (92 ohm), the scratch runs gave M1 52.7 mV with the LO low and the quad 52.6 mV with the LO high at ff_hot_lv_wcs. Counting the 6 to 8 mV by which these runs read the quad high, the quad is still short there, so the quad and the LO divider changes of the note above went in as well.
+
+## Mixer stack at the fast hot crossings, closed
+
+The four changes together (half of the set point divider's lower arm in rsil, R3, R4 and R9 at 2.4 um, a 24 um quad and a 193 fF LO shunt) give, in `signoff sim benches/crossings.toml headroom --corner ff_hot_lv_wcs,ff_hot_lv --samples 0` on the tree of this change with the extracted core, 62.5 mV for M1 with the LO 2 dB low and 60.1 mV for the quad with the LO 2 dB high at ff_hot_lv_wcs, and 61.6 mV for the quad with the LO 2 dB high at ff_hot_lv. The rows headroom, headroom_lo_range and headroom_shifted are 76.74, 59.60 and 76.64 mV at the two points. The smaller degeneration raises the mixer's gain about 0.5 dB at 125 C, so ss_hot_bcs gains rather than loses (25.79 dB, 25.24 dB with the LO 2 dB low), and the cold linear range pays for it: mixer_range at ss_cold_hv is 0.848 dB and 0.874 dB with the tank at +15% (0.754 and 0.774 dB before), from `signoff sim benches/crossings.toml chain --corner ss_hot_bcs,ss_cold_hv --samples 0`.
