@@ -50,7 +50,7 @@ Every figure below comes from the CI run on a clean clone of commit cbdca3d (`.c
 | LNA noise figure (stretch) | <= 4.5 dB | 3.9 dB | 5.0 dB | 3.5 dB | 3.4 dB | 5.4 dB | extracted, noise |
 | Front-end DSB noise figure, estimate with the mixer (stretch) | <= 6 dB | 7.0 dB | 9.2 dB | 7.2 dB | 6.2 dB | 9.5 dB | extracted, estimate: .noise at 5.8 GHz to the tank and to the mixer quad's sources, .noise at 10 MHz with the LO held at six phases, and a small-tone transient for the conversion gain; noise |
 
-`signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The trim logic goes through the stock OpenROAD flow in the flow bench, whose three rows (setup and hold slack at the slow and fast corners with a 5% derate, and routing violations) are met. The open items stand in signoff/pending. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending). The balun's conservative mismatch figure, the extracted nominal balance plus three sigmas of the schematic's spread over 300 samples, is 0.571 dB and 4.18 deg at ss_hot and 0.568 dB and 5.55 deg at ff_hot_lv. Those 300-sample records were made with the constant IBIAS (commit 95ed140) and have not been run again with the PTAT share, which moved the nominal imbalance at ss_cold from 0.125 to 0.310 dB.
+`signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The trim logic goes through the stock OpenROAD flow in the flow bench, whose three rows (setup and hold slack at the slow and fast corners with a 5% derate, and routing violations) are met. The open items stand in signoff/pending. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending). The balun's conservative mismatch figure, the extracted nominal balance plus three sigmas of the schematic's spread over 300 samples (seed 17, commit e0fbc03, balun page), is 0.499 dB and 1.44 deg at ss_hot and 1.160 dB and 1.31 deg at ss_cold_bcs. The imbalance at ss_cold_bcs misses the specification's 1 dB by that sum, though the worst of the 300 extracted samples there is 0.494 dB, and it stands in signoff/pending. The specification's 30-sample rows run at tt only.
 
 ## How the chain works
 

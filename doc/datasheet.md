@@ -136,7 +136,7 @@ These curves are at tt and were drawn by tools/plots.py (`make plots`), which li
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The LNA's noise figure is from .noise. The front end's double-sideband noise figure is an estimate at code 8 in three shares: the RF part to the tank, from .noise at 5.8 GHz; what the mixer adds before its switches (transconductor, bleed and their bias), from .noise at 5.8 GHz to the quad's sources, counted pi^2/8 times for the noise that the LO's odd harmonics fold in (the bound for a hard-switched quad and white noise); and the quad with its gate bias and the IF loads, from .noise at 10 MHz with the LO held at six phases over a quarter period by currents into the quad gates, averaged in power and referred to the antenna by the conversion gain of a small-tone transient. That average is exact for white noise; it takes flicker noise as if the LO did not move it and leaves out the capacitances' part at the LO's harmonics. At tt (CI run of commit cbdca3d) the figure is 6.09 dB to the tank and 6.43 dB to the quad's sources, and the switches and loads bring it to 6.97 dB. At ss_hot the three are 7.37, 8.17 and 9.20 dB: the conversion gain at code 8 is 25.5 dB there against 28.8 dB at tt, so the switches' noise counts for more at the antenna. The noise figure curve stops at the tank. The model's noise at the detector is sized from the RF part's .noise alone.
 - The coils are lumped models with a Q of 10, outside the drawn core. Magic extracts no inductance.
 - Only the drawn core is extracted (capacitance). The other blocks are schematics with the kit's junction areas and estimated wire loads.
-- Mismatch was simulated at tt only in CI (30 samples), and over 300 samples at ss_hot and ff_hot_lv on both the extracted and the schematic netlist on the balun page. The extracted core draws the kit's gate-length offset once per finger, so its spread is the smaller. The conservative figure is the extracted nominal balance plus three sigmas of the schematic's spread: 0.571 dB and 4.18 deg at ss_hot, 0.568 dB and 5.55 deg at ff_hot_lv. The 300-sample records were made with the constant IBIAS and not run again with the PTAT share.
+- Mismatch was simulated at tt only in CI (30 samples), and over 300 samples with seed 17 at ss_hot and ss_cold_bcs on both the extracted and the schematic netlist on the balun page (commit e0fbc03). The extracted core draws the kit's gate-length offset once per finger, so its spread is the smaller. The conservative figure is the extracted nominal balance plus three sigmas of the schematic's spread: 0.499 dB and 1.44 deg at ss_hot, 1.160 dB and 1.31 deg at ss_cold_bcs. The imbalance at ss_cold_bcs is over the specification's 1 dB by that bound, while the worst extracted sample of the 300 is 0.494 dB; it is an open item.
 - The mixer is a schematic. Its IF common-mode loop's phase margin counts the sense node's devices only, and a drawn mixer must keep that node's wiring small or add it to the loop bench.
 - The closed trim loop was simulated at tt only. Its steps of 12 ps read the IF about 0.2 dB low, so it latches code 6 where a run with 4 ps steps latches 7.
 - At the crossings of the specification's ranges, outside CI (`make crossings`, commit c8e3e98, extracted core), the gain falls to 23.92 dB with slow transistors at 125 C against fast passives, and the mixer's gain drop at 1.5 times its input reaches 1.43 dB at 1.32 V and -40 C. Every device keeps 54.7 mV of headroom at the crossings with the tank at -15%, 0 and +15% and with the LO 2 dB high, and 44.7 mV with the LO 2 dB low at ff_hot_lv_wcs. The crossings page lists every figure.
