@@ -98,7 +98,7 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
 `make flow` takes rivtoll_trim through the stock ORFS flow for ihp-sg13g2 to a routed block in build/flow, in about 2 minutes on 2 cores. It is not part of `make all`. The flow bench runs it again in its own folder.
 
-`make crossings` runs s11, balun, stability, cm_loop, cm_startup, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It took 54 minutes on 8 cores on commit 1fd820a (each crossing runs the chain and headroom benches with the tank shifted and the LO 2 dB under and over) and is not part of CI.
+`make crossings` runs s11, balun, stability, cm_loop, cm_startup, headroom and the chain at the six crossings of the ranges in benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, and wcs or bcs passives against the other transistor corner) and writes doc/crossings.md, misses included. It took 50 minutes on 8 cores on commit 745dfee (each crossing runs the chain and headroom benches with the tank shifted and the LO 2 dB under and over) and is not part of CI.
 
 ## Benches
 

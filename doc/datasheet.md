@@ -87,7 +87,7 @@ A reset returns the code to 8, which can lose several dB of gain on a part whose
 
 ## Characteristics
 
-Figures are from the CI run of commit cbdca3d (`signoff run signoff/rivtoll.toml`) at the five corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, slow passives), ss_cold (1.08 V, -40 C, slow passives), ff_cold (1.32 V, -40 C, fast passives) and ss_hot_bcs (1.08 V, 125 C, slow transistors with fast passives), with IBIAS following its law. Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side. The crossings page (doc/crossings.md, make crossings on commit 1fd820a) has the other crossings of the ranges, where the gain is 25.27 to 31.63 dB with the tank at -15%, 0 and +15%.
+Figures are from the CI run of commit cbdca3d (`signoff run signoff/rivtoll.toml`) at the five corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, slow passives), ss_cold (1.08 V, -40 C, slow passives), ff_cold (1.32 V, -40 C, fast passives) and ss_hot_bcs (1.08 V, 125 C, slow transistors with fast passives), with IBIAS following its law. Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side. The crossings page (doc/crossings.md, make crossings on commit 745dfee) has the other crossings of the ranges, where the gain is 25.77 to 32.64 dB with the tank at -15%, 0 and +15%.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -139,4 +139,4 @@ These curves are at tt and were drawn by tools/plots.py (`make plots`), which li
 - Mismatch was simulated at tt only in CI (30 samples), and over 300 samples with seed 17 at ss_hot and ss_cold_bcs on both the extracted and the schematic netlist on the balun page (commit e0fbc03). The extracted core draws the kit's gate-length offset once per finger, so its spread is the smaller. The conservative figure is the extracted nominal balance plus three sigmas of the schematic's spread: 0.499 dB and 1.44 deg at ss_hot, 1.160 dB and 1.31 deg at ss_cold_bcs. The imbalance at ss_cold_bcs is over the specification's 1 dB by that bound, while the worst extracted sample of the 300 is 0.494 dB; it is an open item.
 - The mixer is a schematic. Its IF common-mode loop's phase margin counts the sense node's devices only, and a drawn mixer must keep that node's wiring small or add it to the loop bench.
 - The closed trim loop was simulated at tt only. Its steps of 12 ps read the IF about 0.2 dB low, so it latches code 6 where a run with 4 ps steps latches 7.
-- At the crossings of the specification's ranges, outside CI (`make crossings`, commit c8e3e98, extracted core), the gain falls to 23.92 dB with slow transistors at 125 C against fast passives, and the mixer's gain drop at 1.5 times its input reaches 1.43 dB at 1.32 V and -40 C. Every device keeps 54.7 mV of headroom at the crossings with the tank at -15%, 0 and +15% and with the LO 2 dB high, and 44.7 mV with the LO 2 dB low at ff_hot_lv_wcs. The crossings page lists every figure.
+- At the crossings of the specification's ranges, outside CI (`make crossings` on commit 745dfee, extracted core, crossings page), every row is met with the tank at -15%, 0 and +15% and with the LO 2 dB under and over its nominal level: the conversion gain is 25.77 to 32.64 dB (25.12 dB least with the LO 2 dB low), the smallest VDS - VDSAT 51.68 mV, the mixer's gain drop at 1.5 times its input at most 0.898 dB and the gain drop at -31.5 dBm at most 0.562 dB, and the drawn balun keeps its imbalance within 0.101 dB and its phase error within 2.13 deg.
