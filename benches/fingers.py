@@ -13,6 +13,10 @@ KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 OP_TOLERANCE_V = 1e-4
 AC_TOLERANCE_DB = 1e-3
 
+# The comparator's set-reset latch holds either state at an operating point with the clock
+# stopped, so its nodes are left out of the comparison.
+BISTABLE = ("xfe.xcmp.",)
+
 
 def joined_lines(text):
     """Netlist lines with SPICE continuation lines folded into the line they continue."""
@@ -94,7 +98,7 @@ def compare_runs(reference_gains, merged_gains, reference_op, merged_op):
     if len(reference_gains) != len(merged_gains) or not reference_gains:
         raise MeasureError("the two AC runs hold different codes")
     ac_db = max(abs(a - b) for a, b in zip(reference_gains, merged_gains))
-    nets = [name for name in reference_op if "#" not in name]
+    nets = [name for name in reference_op if "#" not in name and not name.startswith(BISTABLE)]
     missing = sorted(set(nets) - set(merged_op))
     if missing:
         raise MeasureError(f"merged run lacks nodes {missing[:5]}")

@@ -8,6 +8,7 @@ under the schematic's names.
 import sys
 
 import chainlib
+import fingers
 import measure
 import post
 
@@ -44,10 +45,14 @@ def finger_names(netlist_text):
 
 def main():
     corner = chainlib.Corner(applies=("tank_shift", "lo_db"))
-    names = finger_names(corner.netlist.read_text())
 
     # the swing of the trimmed part: the best code for this tank
-    best = measure.best_code(chainlib.ac_gains(corner))
+    gains = chainlib.ac_gains(corner)
+    best = measure.best_code(gains)
+
+    # the transient draws no mismatch, so the core's parallel fingers run as one device each
+    corner = fingers.merged_corner(corner, gains)
+    names = finger_names(corner.netlist.read_text())
     values = {"avail": f"{measure.available_voltage(chainlib.LARGE_DBM):.6e}", "code": best}
     deck = chainlib.bench_deck(corner, "benches/headroom.sp", values, shifted=True)
     for path, finger in names.items():

@@ -129,3 +129,11 @@ def test_a_mismatch_sample_is_never_merged(tmp_path):
     with pytest.raises(MeasureError, match="mismatch"):
         fingers.merged_corner(SampleCorner(tmp_path), GAINS)
     assert not (tmp_path / "cells_merged.spice").exists()
+
+
+def test_the_comparator_latch_may_settle_either_way():
+    reference = {**OP, "xfe.xcmp.q": 1.2, "xfe.xcmp.qb": 0.0}
+    merged = {**OP, "xfe.xcmp.q": 0.0, "xfe.xcmp.qb": 1.2}
+    assert fingers.compare_runs(GAINS, GAINS, reference, merged) == (0.0, 0.0)
+    with pytest.raises(MeasureError):
+        fingers.compare_runs(GAINS, GAINS, reference, {**merged, "xfe.x": 0.36})

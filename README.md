@@ -136,7 +136,7 @@ The command benches run their own decks, which are kept as plain ngspice files n
 | noise_conv.sp | whole chain at -60 dBm with the LO running: IF and the LO's differential at the quad gates | noise |
 | noise_mixer.sp | .noise at 10 MHz, device by device, with the LO held at one phase by currents into the quad gates | noise |
 
-The extracted core holds every finger as its own device (244 MOS devices in the chain, 132 of them in the core). The chain and loop benches draw no mismatch, so before their transients of the whole chain they merge the core's parallel fingers that share nets, sizes and areas into one device with their count as the kit's `m` (benches/fingers.py), which leaves 132 in the chain. Each run shows the merged netlist equal to the extracted one first: the tank gain at 5.8 GHz at all 16 codes within 0.001 dB and every node of the chain's operating point within 0.1 mV, or the bench fails. A run on mismatch models is never merged. In scratch runs of the loop deck at tt that the bench wrote on commit f3a169f (228 MOS devices merged to 132), the merged netlist gave the same scan word and the same 278,496 time points in 14.1 minutes against 21.9 minutes for the extracted one, with the machine equally loaded. On the same commit the chain bench's two transients at tt took 90 and 78 s merged, against 156 and 138 s unmerged with the tank at -15% (`signoff sim` of the chain at tt, one core each).
+The extracted core holds every finger as its own device (244 MOS devices in the chain, 132 of them in the core). The chain, loop and headroom benches draw no mismatch, so before their transients of the whole chain they merge the core's parallel fingers that share nets, sizes and areas into one device with their count as the kit's `m` (benches/fingers.py), which leaves 132 in the chain. Each run shows the merged netlist equal to the extracted one first: the tank gain at 5.8 GHz at all 16 codes within 0.001 dB and every node of the chain's operating point within 0.1 mV, or the bench fails (the comparator's set-reset latch, which may settle in either state with the clock stopped, is left out). The headroom bench then points its probes at the merged device, whose VDSAT is that of one finger: at tt and ss_hot_bcs with the LO at its three levels it gave the same figures and the same VDS and VDSAT of M1 to M4 as the unmerged run of the CI on commit 806fc4a, in about half the time. A run on mismatch models is never merged. In scratch runs of the loop deck at tt that the bench wrote on commit f3a169f (228 MOS devices merged to 132), the merged netlist gave the same scan word and the same 278,496 time points in 14.1 minutes against 21.9 minutes for the extracted one, with the machine equally loaded. On the same commit the chain bench's two transients at tt took 90 and 78 s merged, against 156 and 138 s unmerged with the tank at -15% (`signoff sim` of the chain at tt, one core each).
 
 What a script varies is written in the deck as a `{name}` placeholder (for example `tran 5p {stop_ns}n 0 8p`), and benches/chainlib.py fills every one of them before the run. A placeholder left without a value, or a value with no placeholder, fails the bench. A bare `{vdd}` is left to ngspice, because every run sets `.param vdd` from the corner. The corner's models, cells and supply go in after the title line, and in tank_gain.sp, rf_drop.sp, chain.sp and the four noise decks the corner's tank shift goes in as the last element.
 

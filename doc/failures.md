@@ -198,3 +198,7 @@ With half of the set point divider's lower arm in rsil (0.233 of VDD at 125 C wi
 ## Mixer stack at the fast hot crossings, closed
 
 The four changes together (half of the set point divider's lower arm in rsil, R3, R4 and R9 at 2.4 um, a 24 um quad and a 193 fF LO shunt) give, in `signoff sim benches/crossings.toml headroom --corner ff_hot_lv_wcs,ff_hot_lv --samples 0` on the tree of this change with the extracted core, 62.5 mV for M1 with the LO 2 dB low and 60.1 mV for the quad with the LO 2 dB high at ff_hot_lv_wcs, and 61.6 mV for the quad with the LO 2 dB high at ff_hot_lv. The rows headroom, headroom_lo_range and headroom_shifted are 76.74, 59.60 and 76.64 mV at the two points. The smaller degeneration raises the mixer's gain about 0.5 dB at 125 C, so ss_hot_bcs gains rather than loses (25.79 dB, 25.24 dB with the LO 2 dB low), and the cold linear range pays for it: mixer_range at ss_cold_hv is 0.848 dB and 0.874 dB with the tank at +15% (0.754 and 0.774 dB before), from `signoff sim benches/crossings.toml chain --corner ss_hot_bcs,ss_cold_hv --samples 0`.
+
+## Merged fingers checked against the comparator's latch
+
+The first CI run with merged fingers (clean clone of commit 806fc4a) failed the chain bench at ff_cold: the operating point of the merged netlist differed from the extracted one by 1.18 V. Every node that differed was inside the comparator (xfe.xcmp), whose set-reset latch holds either state at an operating point with the clock stopped, and the two runs had settled it in opposite states. Every other node agreed within 2.2 uV. The check now leaves the comparator's nodes out, and a test holds a latch that settles either way against a core node that moves.
