@@ -18,37 +18,38 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit cbdca3d (`.ci/run`, `signoff run signoff/rivtoll.toml`). Its last line was SIGNOFF PASS for rf_core and SIGNOFF PASS for rivtoll: every row is met at the five corners, ss_hot_bcs (slow transistors, fast passives, 1.08 V and 125 C) among them. The project's own open items (the mixer's headroom at the fast, hot crossings, the drawn balun's balance against the 0.15 dB it is held to, and the CI time) stand in signoff/pending. Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit dc3c4dd (`.ci/run`, `signoff run signoff/rivtoll.toml`, 1718 s on 8 cores). Its last line was SIGNOFF PASS for rf_core and SIGNOFF PASS for rivtoll: every row is met at the five corners, ss_hot_bcs (slow transistors, fast passives, 1.08 V and 125 C) among them. The project's own open items (the balun's conservative mismatch bound at ss_cold_bcs and the mixer set point's dependence on the rsil to rppd ratio) stand in signoff/pending. Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | Source, bench |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | >= 24 dB | 29.3 dB | 26.9 dB | 28.6 dB | 29.9 dB | 25.3 dB | extracted, chain |
-| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | | | | 25.36, 25.66 dB | extracted, chain |
+| Conversion gain | >= 24 dB | 30.0 dB | 27.2 dB | 29.5 dB | 30.9 dB | 25.9 dB | extracted, chain |
+| Conversion gain, tank -15% and +15% (own row) | >= 24 dB | | | | | 25.77, 26.09 dB | extracted, chain |
 | Wrong comparator decisions | 0 | 0 | 0 | 0 | 0 | 0 | extracted, chain |
-| S11 at 5.8 GHz | <= -7 dB | -23.1 dB | -23.0 dB | -22.7 dB | -22.3 dB | -22.2 dB | extracted, s11 |
-| Supply power at 1.2 V | <= 18 mW | 9.7 mW | | | | | extracted, power |
-| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0013 | 0.0016 | 0.0020 | 0.0013 | 0.0012 | extracted, stability |
-| Balun imbalance | <= 1 dB | 0.021 dB | 0.033 dB | 0.310 dB | 0.062 dB | 0.013 dB | extracted, balun |
-| Balun phase error | <= 10 deg | 2.4 deg | 3.0 deg | 1.3 deg | 2.4 deg | 3.9 deg | extracted, balun |
+| S11 at 5.8 GHz | <= -7 dB | -22.8 dB | -22.2 dB | -23.0 dB | -22.3 dB | -20.8 dB | extracted, s11 |
+| Supply power at 1.2 V | <= 18 mW | 10.1 mW | | | | | extracted, power |
+| Ringing 2 to 3 ns after a kick | <= 0.1 | 0.0014 | 0.0016 | 0.0022 | 0.0016 | 0.0012 | extracted, stability |
+| Balun imbalance | <= 1 dB | 0.013 dB | 0.100 dB | 0.093 dB | 0.021 dB | 0.006 dB | extracted, balun |
+| Balun phase error | <= 10 deg | 0.29 deg | 0.70 deg | 0.91 deg | 0.34 deg | 1.76 deg | extracted, balun |
 | Balun imbalance, worst of 30 mismatch samples | <= 1 dB | 0.20 dB | | | | | extracted, balun |
-| Balun phase error, worst of 30 mismatch samples | <= 10 deg | 3.0 deg | | | | | extracted, balun |
-| Gain drop at -31.5 dBm | <= 1 dB | 0.34 dB | 0.24 dB | 0.36 dB | 0.34 dB | 0.18 dB | model, chain |
-| Model against transistors | <= 1 dB | 0.28 dB | 0.34 dB | 0.26 dB | 0.24 dB | 0.26 dB | model and extracted, chain |
-| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 dB | 0 to 0.10 dB | 0 to 0.13 dB | model with logic, trim |
-| Tone over the trip | 2 to 4 dB | 2.52 to 3.42 dB | 2.89 to 3.28 dB | 2.96 to 3.27 dB | 2.52 to 3.44 dB | 2.51 to 3.39 dB | model with logic, trim |
-| Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 3 | 3 | extracted, trim |
+| Balun phase error, worst of 30 mismatch samples | <= 10 deg | 0.70 deg | | | | | extracted, balun |
+| Gain drop at -31.5 dBm | <= 1 dB | 0.40 dB | 0.31 dB | 0.40 dB | 0.39 dB | 0.23 dB | model, chain |
+| Gain drop at -31.5 dBm, LO 2 dB high (own row) | <= 1 dB | | | | 0.37 dB | | model, chain |
+| Model against transistors | <= 1 dB | 0.26 dB | 0.35 dB | 0.21 dB | 0.14 dB | 0.35 dB | model and extracted, chain |
+| Trim loss, tank -15%, 0, +15% | <= 1 dB | 0 dB | 0 dB | 0 to 0.03 dB | 0 dB | 0 dB | model with logic, trim |
+| Tone over the trip | 2 to 4 dB | 3.07 to 3.24 dB | 2.65 to 3.46 dB | 2.77 to 3.07 dB | 3.21 to 3.37 dB | 2.76 to 3.04 dB | model with logic, trim |
+| Best code from the array ends | >= 2 codes | 3 | 3 | 3 | 4 | 3 | extracted, trim |
 | Closed trim loop, trim loss | <= 1 dB | 0 dB | | | | | extracted with logic, loop |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | | | RTL around the model, logic |
 | Trim logic setup and hold slack, slow and fast Liberty, 5% derate | >= 0 ns | 1.72, 0.13 ns | | | | | routed netlist, flow |
 | Trim logic routing violations | 0 | 0 | | | | | routed block, flow |
-| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.56 dB | 0.41 dB | 0.57 dB | 0.54 dB | 0.31 dB | extracted, chain |
-| Mixer drop, LO 2 dB high (own row) | <= 1 dB | | | | 0.51 dB | | extracted, chain |
-| Headroom, VDS - VDSAT (own row) | >= 50 mV | 131.0 mV | 57.9 mV | 54.9 mV | 165.5 mV | 51.9 mV | extracted, headroom |
-| Headroom, LO 2 dB low and high (own row) | >= 50 mV | 108.6, 110.6 mV | 51.0, 57.6 mV | 54.9, 54.9 mV | 144.2, 183.4 mV | 51.9, 51.9 mV | extracted, headroom |
-| IF common-mode loop phase margin (own row) | >= 60 deg | 73.7 deg | 78.9 deg | 71.0 deg | 68.4 deg | 79.8 deg | schematic mixer, cm_loop |
-| IF common mode 2 us after power-up (own row) | <= 10 mV | 0.000 mV | 0.000 mV | 0.001 mV | 0.000 mV | 0.000 mV | schematic mixer, cm_startup |
-| LNA noise figure (stretch) | <= 4.5 dB | 3.9 dB | 5.0 dB | 3.5 dB | 3.4 dB | 5.4 dB | extracted, noise |
-| Front-end DSB noise figure, estimate with the mixer (stretch) | <= 6 dB | 7.0 dB | 9.2 dB | 7.2 dB | 6.2 dB | 9.5 dB | extracted, estimate: .noise at 5.8 GHz to the tank and to the mixer quad's sources, .noise at 10 MHz with the LO held at six phases, and a small-tone transient for the conversion gain; noise |
+| Mixer drop at 1.5 times its input (own row) | <= 1 dB | 0.69 dB | 0.59 dB | 0.66 dB | 0.61 dB | 0.41 dB | extracted, chain |
+| Mixer drop, LO 2 dB high (own row) | <= 1 dB | | | | 0.56 dB | | extracted, chain |
+| Headroom, VDS - VDSAT (own row) | >= 50 mV | 136.0 mV | 58.7 mV | 54.9 mV | 172.1 mV | 51.8 mV | extracted, headroom |
+| Headroom, LO 2 dB low and high (own row) | >= 50 mV | 129.3, 107.7 mV | 58.7, 58.7 mV | 54.9, 54.9 mV | 156.2, 167.4 mV | 51.8, 51.7 mV | extracted, headroom |
+| IF common-mode loop phase margin (own row) | >= 60 deg | 73.3 deg | 78.5 deg | 70.9 deg | 68.3 deg | 79.5 deg | schematic mixer, cm_loop |
+| IF common mode 2 us after power-up (own row) | <= 10 mV | 0.000 mV | 0.003 mV | 0.001 mV | 0.000 mV | 0.000 mV | schematic mixer, cm_startup |
+| LNA noise figure (stretch) | <= 4.5 dB | 3.9 dB | 4.9 dB | 3.5 dB | 3.4 dB | 5.3 dB | extracted, noise |
+| Front-end DSB noise figure, estimate with the mixer (stretch) | <= 6 dB | 6.8 dB | 8.9 dB | 7.0 dB | 6.1 dB | 9.2 dB | extracted, estimate: .noise at 5.8 GHz to the tank and to the mixer quad's sources, .noise at 10 MHz with the LO held at six phases, and a small-tone transient for the conversion gain; noise |
 
 `signoff run signoff/rf_core.toml` passed in the same run: DRC clean, LVS matched, the core's own balance row met at tt, ss_hot and ff_cold, and both of its planted faults caught by LVS. The trim logic goes through the stock OpenROAD flow in the flow bench, whose three rows (setup and hold slack at the slow and fast corners with a 5% derate, and routing violations) are met. The open items stand in signoff/pending. The balun's mismatch study over 300 samples is on the balun page, and the crossings of the ranges are on the crossings page (doc/crossings.md, outside CI, misses listed in signoff/pending). The balun's conservative mismatch figure, the extracted nominal balance plus three sigmas of the schematic's spread over 300 samples (seed 17, commit e0fbc03, balun page), is 0.499 dB and 1.44 deg at ss_hot and 1.160 dB and 1.31 deg at ss_cold_bcs. The imbalance at ss_cold_bcs misses the specification's 1 dB by that sum, though the worst of the 300 extracted samples there is 0.494 dB, and it stands in signoff/pending. The specification's 30-sample rows run at tt only.
 
@@ -142,7 +143,7 @@ What a script varies is written in the deck as a `{name}` placeholder (for examp
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 
-The CI run above (green, SIGNOFF PASS for rivtoll and for rf_core) took 2336 s (39 minutes) on 8 cores, over the 30 minutes we aim for, and that time is not yet won back. The loop bench sets the wall time: its 3.3 us transient on the extracted core started 8 minutes into the run, after the benches ahead of it in the limits file (ss_hot_bcs, the fifth corner, adds to those), and took 22 minutes, and the planted faults ran after the rows for another 6 minutes. Before the fifth corner a CI run took 2106 s (commit ac66658). The loop bench's steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it can latch one code under a run with fine steps, as the scratch runs in the failure notes show.
+The CI run above (green, SIGNOFF PASS for rivtoll and for rf_core) took 1718 s (28.6 minutes) on 8 cores, within the 30 minutes we aim for. The closed loop's row is listed first in the locked limits, so its transient starts as soon as signoff begins the rivtoll rows, and on merged fingers its transient took 12.1 minutes. The rows ran for 23.4 minutes in all and the planted faults for 5 more. The project's own rows are listed longest first (start-up, then the headroom with the LO at both ends) so that the last runs to start are short ones. The CI run of commit 806fc4a, before the headroom bench merged its fingers, took about 31 minutes to its failure (the merge check of the chain at ff_cold, a failure note), and those of commits cbdca3d and 75776c8 took 2336 and 2583 s with the loop on the extracted netlist. The loop bench's steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it can latch one code under a run with fine steps, as the scratch runs in the failure notes show.
 
 ## Open items
 
