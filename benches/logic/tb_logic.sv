@@ -87,6 +87,43 @@ module tb_logic;
     scan_in   = 1'b0;
   endtask
 
+  // a host clocked from CLK, changing its inputs 3 ns after a rising edge
+  task automatic host_edges(input int n);
+    repeat (n) @(posedge clk);
+    #3;
+  endtask
+
+  // reset, shift the stored word in, wait gap rising edges with SCAN_EN low, pulse CODE_LOAD
+  task automatic reload_case(input string name, input logic [12:0] stored, input int gap);
+    logic [12:0] word;
+
+    host_edges(1);
+    rst_n = 1'b0;
+    host_edges(1);
+    rst_n = 1'b1;
+    host_edges(4);
+    if (code !== 4'd8) fail(name, "code not 8 after reset");
+
+    scan_en = 1'b1;
+    for (int i = 12; i >= 0; i--) begin
+      scan_in = stored[i];
+      host_edges(1);
+    end
+    scan_en = 1'b0;
+    scan_in = 1'b0;
+    host_edges(gap);
+    code_load = 1'b1;
+    host_edges(1);
+    code_load = 1'b0;
+    host_edges(1);
+
+    scan_read(word);
+    if (code !== stored[11:8] || word[12] !== stored[12])
+      fail(name, $sformatf("code %0d valid %b after load, stored code %0d valid %b", code, word[12],
+                           stored[11:8], stored[12]));
+    else $display("PASS %0s: code %0d", name, code);
+  endtask
+
   task automatic set_tank(input real peak, input real q, input real tone_db, input real wrong_ns,
                           input real latch_ns, input real noise_nv = 0.0);
     for (int c = 0; c < 16; c++) model.gain_db[c] = 30.0 - tank_loss_db(c, peak, q);
@@ -227,6 +264,16 @@ module tb_logic;
     if (code !== stored[11:8] || word[12:8] !== stored[12:8])
       fail("reload", $sformatf("code %0d after load, stored %0d", code, stored[11:8]));
     else $display("PASS reload: code %0d", code);
+
+    // a host that lets CLK edges pass between SCAN_EN falling and CODE_LOAD
+    set_tank(5.0, 10.0, 3.0, 0.0, 0.0);
+    run_trim(done);
+    scan_read(stored);
+    if (!stored[12] || stored[11:8] == 4'd8) fail("reload_word", $sformatf("trim gave %b", stored));
+    reload_case("reload_gap0", stored, 0);
+    reload_case("reload_gap1", stored, 1);
+    reload_case("reload_gap3", stored, 3);
+    reload_case("reload_gap20", stored, 20);
 
     $display("misses = %0d", misses);
     $display("failures = %0d", failures);
