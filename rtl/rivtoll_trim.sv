@@ -3,8 +3,9 @@
 // comparator decisions are counted once they have crossed the comparator's set-reset latch
 // and our two-flop synchroniser. The majority is the code's pass bit, and the middle of the
 // passing window is latched, with a window cut by an end of the array rounded toward that end.
-// The result is shifted out on SCAN_OUT, and a stored code can be shifted in on SCAN_IN and
-// loaded with CODE_LOAD, because a reset returns the code to 8.
+// The result is captured into the scan register as the trim ends and shifted out on SCAN_OUT.
+// The register otherwise holds what was shifted in on SCAN_IN, so a stored code can be loaded
+// with CODE_LOAD after any number of clock edges, because a reset returns the code to 8.
 `timescale 1ns / 1ps
 
 module rivtoll_trim (
@@ -69,6 +70,8 @@ module rivtoll_trim (
   logic       any_next;
   logic [4:0] sum;
   logic [3:0] middle;
+  logic [3:0] result;
+  logic       trim_end;
 
   // Decisions taken 8 to 10 cycles after the reset was released reach cmp_sync[1] 3 cycles
   // later, so the votes are read at steps 11 to 13.
@@ -93,6 +96,9 @@ module rivtoll_trim (
     if (first_next == 4'd0 && last_next != 4'd15) middle = 4'(sum >> 1);
     else middle = 4'((sum + 5'd1) >> 1);
   end
+
+  assign result   = any_next ? middle : CODE_RESET;
+  assign trim_end = !start_edge && code_end && code == 4'd15;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -137,7 +143,7 @@ module rivtoll_trim (
           running   <= 1'b0;
           trim_done <= 1'b1;
           valid     <= any_next;
-          code      <= any_next ? middle : CODE_RESET;
+          code      <= result;
         end
       end
     end else if (code_load && !scan_en) begin
@@ -147,9 +153,9 @@ module rivtoll_trim (
 
   // scan register: valid, code, first, last, MSB first
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) scan_word <= '0;
+    if (!reset_n) scan_word <= {1'b0, CODE_RESET, 4'd0, 4'd0};
     else if (scan_en) scan_word <= {scan_word[SCAN_BITS-2:0], scan_in};
-    else if (!code_load) scan_word <= {valid, code, first, last};
+    else if (trim_end) scan_word <= {any_next, result, first_next, last_next};
 
   assign scan_out = scan_word[SCAN_BITS-1];
 

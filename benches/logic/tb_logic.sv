@@ -199,6 +199,7 @@ module tb_logic;
   endtask
 
   task automatic reset_test;
+    logic [12:0] word;
     rst_n = 1'b0;
     cycles(3);
     reset_unknowns += $countbits({code, det_rst, trim_done, scan_out}, 1'bx, 1'bz);
@@ -207,6 +208,8 @@ module tb_logic;
     cycles(4);
     reset_unknowns += $countbits({code, det_rst, trim_done, scan_out}, 1'bx, 1'bz);
     if (code !== 4'd8 || trim_done !== 1'b0) fail("reset", "code or TRIM_DONE wrong after reset");
+    scan_read(word);
+    if (word !== {1'b0, 4'd8, 8'd0}) fail("reset", $sformatf("scan word %b after reset", word));
   endtask
 
   initial begin

@@ -79,11 +79,11 @@ A trim steps the code from 0 to 15, 15 clock cycles a code. The passing codes fo
 | 7:4 | first passing code |
 | 3:0 | last passing code |
 
-The word is shifted out MSB first, one bit each rising CLK edge with SCAN_EN high.
+The word is shifted out MSB first, one bit each rising CLK edge with SCAN_EN high. The result is captured into the scan register at the clock edge on which TRIM_DONE rises, and the register otherwise holds what was last shifted into it. After a reset it holds valid 0 and code 8, with both passing codes 0. Shifting the word out replaces it with the bits on SCAN_IN, so a host that wants to read it twice feeds SCAN_OUT back to SCAN_IN during the first read.
 
 ## Code reload
 
-A reset returns the code to 8, which can lose several dB of gain on a part whose tank is far from nominal. After every reset the host must shift the stored 13-bit word in on SCAN_IN with SCAN_EN high, then pulse CODE_LOAD with SCAN_EN low. The valid bit and the code are loaded, and the loaded code drives the cap bank at once.
+A reset returns the code to 8, which can lose several dB of gain on a part whose tank is far from nominal. After every reset the host must shift the stored 13-bit word in on SCAN_IN with SCAN_EN high, then pulse CODE_LOAD with SCAN_EN low. The register holds the shifted word while SCAN_EN is low, so any number of CLK edges may pass between SCAN_EN falling and CODE_LOAD. The valid bit and the code are loaded, and the loaded code drives the cap bank at once.
 
 ## Characteristics
 
