@@ -59,7 +59,7 @@ M1 is an inductively degenerated common-source stage matched to 50 ohm, with a s
 
 The balun outputs drive a degenerated differential cascode stage whose load is the coil tank (two 1.46 nH coils with Q of 10, lumped models outside the macro) with the cap bank. One bank unit, on-state minus off-state, is about 4.5% of the capacitance that resonates the coils at 5.8 GHz, and the best code at tt is 7. The tank drives a double-balanced Gilbert mixer with an rppd-degenerated transconductor (92 ohm a side), a PMOS bleed into a quad of 24 um devices and RC loads (3.6 kohm with 55 fF). The LO reaches the quad gates through a divider of two MIMs a side (95 fF in series, 193 fF to ground), so the swing at the gates follows a MIM ratio and not the gate capacitance. The quad's sources follow the LO's peaks and rise about 50 mV from the low to the high end of the LO range, which takes room from the quad at one end and from the transconductor at the other. The 193 fF shunt gives the gates about a fifth less LO than the first divider did (an estimate from the capacitances) and the ride shrinks with it. The bleed takes about 0.58 mA of the transconductor's 0.67 mA, and an IF common-mode loop sets how much. It senses the IF common mode through 120 kohm a side, compares it with VSET and drives the bleed as a current mirror: a second stage pulls a current out of a PMOS diode that is 1/25 of the bleed. VSET comes from a divider of about 30 uA whose lower arm is half rppd and half rsil. At 27 C it holds VSET at 0.74 of VDD. rsil rises about 30% from 27 to 125 C where rppd rises 2%, so the load drop falls to 0.236 of VDD at 125 C and grows to 0.282 at -40 C (typical resistors, 0.233 and 0.286 at the passive corners' far ends). The hot end gets back the stack room that the PTAT bias and the larger resistor drops take there, and the cold end gets more quad current for its linear range. The drop follows the ratio of the two sheets and not either one, so the quad's current still follows the load resistor. The two sheets are drawn independently, though, and a 3-sigma spread of their ratio moves the drop at 125 C by about 0.02 of VDD. The quad's gate bias LB is two diodes fed from VDD. The loop's dominant pole is a 7.3 pF MIM on the first stage's output. The IF noise bandwidth that the model uses comes from an AC run of the mixer at the same corner (if_band.sp), 93 MHz at tt in `signoff sim` of the chain at tt on the mixer before the loop's last sizing (the loop is not on the IF's differential path).
 
-Every stage mirrors IBIAS, which the host supplies as 28 uA flat plus 20.5 uA proportional to absolute temperature (48.5 uA at 27 C, 43.9 uA at -40 C and 55.2 uA at 125 C, in the datasheet). The gm of the input stage and of the cascode stage falls at 125 C with a constant current, and at tt the chain's gain moves about 0.14 dB per percent of IBIAS (chain bench at tt with a constant 40 and 62.5 uA, commit fb8ffd2, extracted core), so by that slope the PTAT share gives back about 1.5 dB at 125 C and takes about 1.9 dB away at -40 C, an estimate, where the tank swings furthest into the mixer. The cascode stage's pair takes its gate bias VB from a diode (1 um / 0.7 um, about 50 uA through R4 from VDD) rather than from a resistor drop, so that VB does not move with the resistor corner or with IBIAS, and it rises with temperature as the tail's VDSAT does. The benches take IBIAS from one file (benches/ibias.spice), a B source written in ngspice's temper, so every corner runs at its own temperature's current.
+Every stage mirrors IBIAS, which the host supplies as 28 uA flat plus 20.5 uA proportional to absolute temperature (48.5 uA at 27 C, 43.9 uA at -40 C and 55.2 uA at 125 C, in the datasheet). The gm of the input stage and of the cascode stage falls at 125 C with a constant current, and at tt the chain's gain moves about 0.14 dB per percent of IBIAS (chain bench at tt with a constant 40 and 62.5 uA, commit fb8ffd2, extracted core) on average over that range, so by that slope the PTAT share gives back about 1.5 dB at 125 C and takes about 1.9 dB away at -40 C, an estimate, where the tank swings furthest into the mixer. The cascode stage's pair takes its gate bias VB from a diode (1 um / 0.7 um, about 50 uA through R4 from VDD) rather than from a resistor drop, so that VB does not move with the resistor corner or with IBIAS, and it rises with temperature as the tail's VDSAT does. The benches take IBIAS from one file (benches/ibias.spice), a B source written in ngspice's temper, so every corner runs at its own temperature's current.
 
 During trim the logic steps the code, resets the envelope detector for one cycle, waits 8 cycles and counts three comparator decisions. The datasheet (doc/datasheet.md) gives the tester's procedure, the scan word and the reload of a stored code after reset.
 

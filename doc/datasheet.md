@@ -21,7 +21,7 @@ The input stage and the balun form the drawn core. The coils (Lg, Ls and the two
 | IFP, IFN | out | differential IF at 10 MHz, for a load of 1 pF per side |
 | IBIAS | in | reference current into the macro, 48.5 uA at 27 C with a share proportional to absolute temperature (see IBIAS below) |
 | ITH | in | 10 uA comparator threshold current |
-| CLK | in | 80 MHz trim clock, stopped after trim |
+| CLK | in | 80 MHz trim clock. It runs for a trim and for the scan and the code reload after every reset. |
 | RST_N | in | asynchronous reset, active low. The code returns to 8 |
 | TRIM_START | in | a rising edge starts a trim |
 | SCAN_EN | in | shifts the scan register on CLK |
@@ -54,7 +54,7 @@ a flat part and a part proportional to absolute temperature (for example a bandg
 | 27 C | 48.5 uA |
 | 125 C | 55.2 uA |
 
-The pin sits 0.40 V (ff, 1.32 V, -40 C) to 0.51 V (ss, 1.08 V, 125 C) above VSS (operating points of the bias cell alone, schematic), so a source fed from VDD must keep its current with 0.57 V across it at VDD = 1.08 V. The current must be settled before RST_N is released, because the IP has no start-up of its own for it. Every row of the characteristics was run with exactly this law. A tolerance on it has not been characterised. The gain moves about 0.14 dB per percent of IBIAS at tt (chain bench at tt with a constant 40 and 62.5 uA, 26.68 and 33.12 dB, extracted core, commit fb8ffd2), so a host reference that is 5% low costs about 0.7 dB.
+The pin sits 0.40 V (ff, 1.32 V, -40 C) to 0.51 V (ss, 1.08 V, 125 C) above VSS (operating points of the bias cell alone, schematic), so a source fed from VDD must keep its current with 0.57 V across it at VDD = 1.08 V. The current must be settled before RST_N is released, because the IP has no start-up of its own for it. Every row of the characteristics was run with exactly this law. A tolerance on it has not been characterised. At tt the gain moves about 0.14 dB per percent of IBIAS on average between a constant 40 and 62.5 uA (chain bench at tt, 26.68 and 33.12 dB, extracted core, commit fb8ffd2). The gain is concave in the current, so the slope is steeper near the nominal current.
 
 ## Trim procedure
 
@@ -84,6 +84,8 @@ The word is shifted out MSB first, one bit each rising CLK edge with SCAN_EN hig
 ## Code reload
 
 A reset returns the code to 8, which can lose several dB of gain on a part whose tank is far from nominal. After every reset the host must shift the stored 13-bit word in on SCAN_IN with SCAN_EN high, then pulse CODE_LOAD with SCAN_EN low. The register holds the shifted word while SCAN_EN is low, so any number of CLK edges may pass between SCAN_EN falling and CODE_LOAD. The valid bit and the code are loaded, and the loaded code drives the cap bank at once.
+
+TRIM_START, SCAN_EN, SCAN_IN and CODE_LOAD are sampled on rising CLK edges, so each pulse must span one. The logic leaves reset at the second rising CLK edge after RST_N rises, and a trim or a scan starts after that edge.
 
 ## Characteristics
 
