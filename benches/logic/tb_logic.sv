@@ -73,49 +73,43 @@ module tb_logic;
     scan_en = 1'b0;
   endtask
 
-  task automatic scan_write(input logic [12:0] word);
-    @(negedge clk);
+  // a host clocked from CLK changes its inputs 3 ns after a rising edge, the others at falling edges
+  task automatic step(input logic host);
+    if (host) begin
+      @(posedge clk);
+      #3;
+    end else cycles(1);
+  endtask
+
+  // shift a word in, wait gap clock edges with SCAN_EN low, pulse CODE_LOAD
+  task automatic scan_write(input logic [12:0] word, input int gap = 0, input logic host = 1'b0);
+    if (!host) @(negedge clk);
     scan_en = 1'b1;
     for (int i = 12; i >= 0; i--) begin
       scan_in = word[i];
-      cycles(1);
-    end
-    scan_en   = 1'b0;
-    code_load = 1'b1;
-    cycles(1);
-    code_load = 1'b0;
-    scan_in   = 1'b0;
-  endtask
-
-  // a host clocked from CLK, changing its inputs 3 ns after a rising edge
-  task automatic host_edges(input int n);
-    repeat (n) @(posedge clk);
-    #3;
-  endtask
-
-  // reset, shift the stored word in, wait gap rising edges with SCAN_EN low, pulse CODE_LOAD
-  task automatic reload_case(input string name, input logic [12:0] stored, input int gap);
-    logic [12:0] word;
-
-    host_edges(1);
-    rst_n = 1'b0;
-    host_edges(1);
-    rst_n = 1'b1;
-    host_edges(4);
-    if (code !== 4'd8) fail(name, "code not 8 after reset");
-
-    scan_en = 1'b1;
-    for (int i = 12; i >= 0; i--) begin
-      scan_in = stored[i];
-      host_edges(1);
+      step(host);
     end
     scan_en = 1'b0;
     scan_in = 1'b0;
-    host_edges(gap);
+    repeat (gap) step(host);
     code_load = 1'b1;
-    host_edges(1);
+    step(host);
     code_load = 1'b0;
-    host_edges(1);
+  endtask
+
+  // reset, then a reload by a host clocked from CLK with gap edges before CODE_LOAD
+  task automatic reload_case(input string name, input logic [12:0] stored, input int gap);
+    logic [12:0] word;
+
+    step(1'b1);
+    rst_n = 1'b0;
+    step(1'b1);
+    rst_n = 1'b1;
+    repeat (4) step(1'b1);
+    if (code !== 4'd8) fail(name, "code not 8 after reset");
+
+    scan_write(stored, gap, 1'b1);
+    step(1'b1);
 
     scan_read(word);
     if (code !== stored[11:8] || word[12] !== stored[12])
