@@ -18,7 +18,7 @@ IBIAS -> bias -> every stage            rivtoll_trim <- CMP <- comparator <- env
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit dc3c4dd (`.ci/run`, `signoff run signoff/rivtoll.toml`, 1718 s on 8 cores). Its last line was SIGNOFF PASS for rf_core and SIGNOFF PASS for rivtoll: every row is met at the five corners, ss_hot_bcs (slow transistors, fast passives, 1.08 V and 125 C) among them. The project's own open items (the balun's conservative mismatch bound at ss_cold_bcs and the mixer set point's dependence on the rsil to rppd ratio) stand in signoff/pending. Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
+Every figure below comes from the CI run on a clean clone of commit 0ff4a3b (`.ci/run`, `signoff run signoff/rivtoll.toml`, 2095 s on 8 cores). Its last line was SIGNOFF PASS for rf_core and SIGNOFF PASS for rivtoll: every row is met at the five corners, ss_hot_bcs (slow transistors, fast passives, 1.08 V and 125 C) among them. The project's own open items (the balun's conservative mismatch bound at ss_cold_bcs and the mixer set point's dependence on the rsil to rppd ratio) stand in signoff/pending. Rows marked extracted ran on the drawn core's extracted netlist (rf_core with capacitance) and the other blocks as schematics; signoff's own tables print "on the schematic" for these rows too. Rows marked model come from the real-number model, whose gain per code, trip and compression were taken from transistor runs at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | Source, bench |
 |---|---|---|---|---|---|---|---|
@@ -143,8 +143,8 @@ What a script varies is written in the deck as a `{name}` placeholder (for examp
 
 The transients that carry the 5.8 GHz signal (the chain's transients and mixer runs, headroom and loop) use ngspice's trapezoidal rule. Gear at steps of 8 ps damps the tanks and read the conversion gain about 1 dB low, as a failure note records.
 
-The CI run above (green, SIGNOFF PASS for rivtoll and for rf_core) took 1718 s (28.6 minutes) on 8 cores, within the 30 minutes we aim for. The closed loop's row is listed first in the locked limits, so its transient starts as soon as signoff begins the rivtoll rows, and on merged fingers its transient took 12.1 minutes. The rows ran for 23.4 minutes in all and the planted faults for 5 more. The project's own rows are listed longest first (start-up, then the headroom with the LO at both ends) so that the last runs to start are short ones. The CI run of commit 806fc4a, before the headroom bench merged its fingers, took about 31 minutes to its failure (the merge check of the chain at ff_cold, a failure note), and those of commits cbdca3d and 75776c8 took 2336 and 2583 s with the loop on the extracted netlist. The loop bench's steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it can latch one code under a run with fine steps, as the scratch runs in the failure notes show.
+The CI run above (green, SIGNOFF PASS for rivtoll and for rf_core) took 2095 s (34.9 minutes) on 8 cores, over the 30 minutes we aim for. The closed loop's row is listed first in the locked limits, so its transient starts as soon as signoff begins the rivtoll rows, and on merged fingers its transient took 15.2 minutes. The rows ran for 28.0 minutes in all and the planted faults for 6.6 more. The CI run of commit dc3c4dd, with the same circuits and analog benches and every figure of the table the same, took 1718 s, its loop transient 12.1 minutes and its rows 23.4 minutes. The project's own rows are listed longest first (start-up, then the headroom with the LO at both ends) so that the last runs to start are short ones. The CI run of commit 806fc4a, before the headroom bench merged its fingers, took about 31 minutes to its failure (the merge check of the chain at ff_cold, a failure note), and those of commits cbdca3d and 75776c8 took 2336 and 2583 s with the loop on the extracted netlist. The loop bench's steps of 12 ps read the IF about 0.2 dB low against steps of 4 ps, so it can latch one code under a run with fine steps, as the scratch runs in the failure notes show.
 
 ## Open items
 
-Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints.
+Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `.ci/run` prints before the sign-off runs.

@@ -66,7 +66,7 @@ The tank is trimmed once, on the tester, with a 5.8 GHz tone at RFIN and the LO 
 4. While the valid bit is 0, raise the tone by 1 dB and repeat from step 2.
 5. At the first valid result, raise the tone by a further 2.5 dB and trim again. This result is the one stored.
 
-The first valid result comes with the tone 0 to 1 dB above the comparator's trip at the best code, so the stored trim is made 2.5 to 3.5 dB above it, 0.5 dB inside the specification's range of 2 to 4 dB at either end. In the trim bench of the CI run of commit dc3c4dd (model with the trim logic, gains from the extracted core) the stored trim was made 2.65 to 3.46 dB above the trip over the five corners with the tank shifted by -15%, 0 and +15%, at -35.5 dBm at tt.
+The first valid result comes with the tone 0 to 1 dB above the comparator's trip at the best code, so the stored trim is made 2.5 to 3.5 dB above it, 0.5 dB inside the specification's range of 2 to 4 dB at either end. In the trim bench of the CI run of commit 0ff4a3b (model with the trim logic, gains from the extracted core) the stored trim was made 2.65 to 3.46 dB above the trip over the five corners with the tank shifted by -15%, 0 and +15%, at -35.5 dBm at tt.
 
 A trim steps the code from 0 to 15, 15 clock cycles a code. The passing codes form a window, and the code latched is the middle of that window. A window that reaches code 0 is rounded down and one that reaches code 15 is rounded up. With no passing code the code returns to 8 and the valid bit stays 0.
 
@@ -89,7 +89,7 @@ TRIM_START, SCAN_EN, SCAN_IN and CODE_LOAD are sampled on rising CLK edges, so e
 
 ## Characteristics
 
-Figures are from the CI run of commit dc3c4dd (`signoff run signoff/rivtoll.toml`) at the five corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, slow passives), ss_cold (1.08 V, -40 C, slow passives), ff_cold (1.32 V, -40 C, fast passives) and ss_hot_bcs (1.08 V, 125 C, slow transistors with fast passives), with IBIAS following its law. Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side. The crossings page (doc/crossings.md, make crossings on commit 745dfee) has the other crossings of the ranges, where the gain is 25.77 to 32.64 dB with the tank at -15%, 0 and +15%.
+Figures are from the CI run of commit 0ff4a3b (`signoff run signoff/rivtoll.toml`) at the five corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, slow passives), ss_cold (1.08 V, -40 C, slow passives), ff_cold (1.32 V, -40 C, fast passives) and ss_hot_bcs (1.08 V, 125 C, slow transistors with fast passives), with IBIAS following its law. Min and max are over those corners, typ is tt. Extracted means the drawn core's extracted netlist with the other blocks as schematics with estimated wire loads. The tone for the gain rows is at the level the trim procedure sets, and the IF is read into 1 pF a side. The crossings page (doc/crossings.md, make crossings on commit 745dfee) has the other crossings of the ranges, where the gain is 25.77 to 32.64 dB with the tank at -15%, 0 and +15%.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Figures are from the CI run of commit dc3c4dd (`signoff run signoff/rivtoll.toml
 
 The gain drop at -31.5 dBm comes from the model. Against whole-chain transients at -60 and -31.5 dBm it is within 0.05 dB at the four corners (0.24 dB from transistors and 0.27 dB from the model at tt, doc/model_drop.md, `make model-drop` on commit 984d70f, extracted core).
 
-The trim logic was taken through the stock OpenROAD flow (flow bench, CI run of commit dc3c4dd). At 80 MHz with a 5% derate it has 1.72 ns of setup slack at the slow Liberty corner (1.08 V, 125 C) and 0.13 ns of hold slack at the fast one (1.32 V, -40 C), with no routing violation.
+The trim logic was taken through the stock OpenROAD flow (flow bench, CI run of commit 0ff4a3b). At 80 MHz with a 5% derate it has 1.72 ns of setup slack at the slow Liberty corner (1.08 V, 125 C) and 0.13 ns of hold slack at the fast one (1.32 V, -40 C), with no routing violation.
 
 ## Curves
 
@@ -135,7 +135,7 @@ These curves are at tt and were drawn by tools/plots.py (`make plots`), which li
 
 ## Limits of the simulation
 
-- ngspice has no periodic noise analysis, and its devices are silent in transient. The LNA's noise figure is from .noise. The front end's double-sideband noise figure is an estimate at code 8 in three shares: the RF part to the tank, from .noise at 5.8 GHz; what the mixer adds before its switches (transconductor, bleed and their bias), from .noise at 5.8 GHz to the quad's sources, counted pi^2/8 times for the noise that the LO's odd harmonics fold in (the bound for a hard-switched quad and white noise); and the quad with its gate bias and the IF loads, from .noise at 10 MHz with the LO held at six phases over a quarter period by currents into the quad gates, averaged in power and referred to the antenna by the conversion gain of a small-tone transient. That average is exact for white noise; it takes flicker noise as if the LO did not move it and leaves out the capacitances' part at the LO's harmonics. At tt (CI run of commit dc3c4dd) the figure is 5.98 dB to the tank and 6.29 dB to the quad's sources, and the switches and loads bring it to 6.77 dB. At ss_hot the three are 7.24, 7.93 and 8.91 dB, and at ss_hot_bcs 8.18, 8.54 and 9.21 dB: the conversion gain at code 8 is 25.8 dB at ss_hot against 29.5 dB at tt, so the switches' noise counts for more at the antenna. The noise figure curve stops at the tank. The model's noise at the detector is sized from the RF part's .noise alone.
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The LNA's noise figure is from .noise. The front end's double-sideband noise figure is an estimate at code 8 in three shares: the RF part to the tank, from .noise at 5.8 GHz; what the mixer adds before its switches (transconductor, bleed and their bias), from .noise at 5.8 GHz to the quad's sources, counted pi^2/8 times for the noise that the LO's odd harmonics fold in (the bound for a hard-switched quad and white noise); and the quad with its gate bias and the IF loads, from .noise at 10 MHz with the LO held at six phases over a quarter period by currents into the quad gates, averaged in power and referred to the antenna by the conversion gain of a small-tone transient. That average is exact for white noise; it takes flicker noise as if the LO did not move it and leaves out the capacitances' part at the LO's harmonics. At tt (CI run of commit 0ff4a3b) the figure is 5.98 dB to the tank and 6.29 dB to the quad's sources, and the switches and loads bring it to 6.77 dB. At ss_hot the three are 7.24, 7.93 and 8.91 dB, and at ss_hot_bcs 8.18, 8.54 and 9.21 dB: the conversion gain at code 8 is 25.8 dB at ss_hot against 29.5 dB at tt, so the switches' noise counts for more at the antenna. The noise figure curve stops at the tank. The model's noise at the detector is sized from the RF part's .noise alone.
 - The coils are lumped models with a Q of 10, outside the drawn core. Magic extracts no inductance.
 - Only the drawn core is extracted (capacitance). The other blocks are schematics with the kit's junction areas and estimated wire loads.
 - Mismatch was simulated at tt only in CI (30 samples), and over 300 samples with seed 17 at ss_hot and ss_cold_bcs on both the extracted and the schematic netlist on the balun page (commit e0fbc03). The extracted core draws the kit's gate-length offset once per finger, so its spread is the smaller. The conservative figure is the extracted nominal balance plus three sigmas of the schematic's spread: 0.499 dB and 1.44 deg at ss_hot, 1.160 dB and 1.31 deg at ss_cold_bcs. The imbalance at ss_cold_bcs is over the specification's 1 dB by that bound, while the worst extracted sample of the 300 is 0.494 dB; it is an open item.
