@@ -205,4 +205,4 @@ The first CI run with merged fingers (clean clone of commit 806fc4a) failed the 
 
 ## Stored code lost when CLK edges pass before CODE_LOAD
 
-The scan register took the status (valid, code, first, last) at every CLK edge with SCAN_EN and CODE_LOAD both low. A host that reloaded a stored word after a reset by the datasheet's procedure, with one or more rising edges between SCAN_EN falling and CODE_LOAD rising, had the shifted word replaced by the reset status at the first of those edges and loaded code 8 with valid 0. The logic bench's reload case lowered SCAN_EN and raised CODE_LOAD at the same edge, the one sequence that kept the word. The bench now reloads a stored word of code 5 with 0, 1, 3 and 20 rising edges between the two, inputs changed 3 ns after a rising edge, and on the old RTL the last three loaded code 8 with valid 0 (`sh benches/logic.sh` on commit 84e1fdd). The register now captures the result only at the edge where a trim ends, and its reset value is the reset status (valid 0, code 8), so it holds a shifted word until the next shift or trim. All four cases then load code 5 with valid 1, and `signoff sim signoff/rivtoll.toml flow logic` gave 0 logic failures, 1.72 ns of setup and 0.13 ns of hold slack, no routing violation and no unknown in the reset test of either netlist.
+The scan register took the status (valid, code, first, last) at every CLK edge with SCAN_EN and CODE_LOAD both low. A host that reloaded a stored word after a reset by the datasheet's procedure, with one or more rising edges between SCAN_EN falling and CODE_LOAD rising, had the shifted word replaced by the reset status at the first of those edges and loaded code 8 with valid 0. The logic bench's reload case lowered SCAN_EN and raised CODE_LOAD at the same edge, the one sequence that kept the word. The bench now reloads a stored word of code 5 with 0, 1, 3 and 20 rising edges between the two, inputs changed 3 ns after a rising edge, and on the old RTL the last three loaded code 8 with valid 0 (`sh benches/logic.sh` on commit 84e1fdd). The register now captures the result only at the edge where a trim ends, and its reset value is the reset status (valid 0, code 8), so it holds a shifted word until the next shift or trim. All four cases then load code 5 with valid 1, and `signoff sim signoff/rivtoll.toml flow logic` on the tree of commit a18c3f1 gave 0 failures in the logic bench (RTL), and on the routed netlist 1.72 ns of setup and 0.13 ns of hold slack and no routing violation, with no unknown in the reset test of the synthesised or the routed netlist.
